@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# Makefile                 poicyc builds, benches and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/poicyc.toml
+CORNER  ?= tt
+JOBS    ?= $(shell nproc)
+
+.PHONY: all test demo rtl rtl-test pytest signoff pending sim boot-stress first-conversion tools clean
+
+all: rtl
+
+include mk/rtl.mk
+
+# ==============================================================================
+# Tools
+# ==============================================================================
+TOOLS := ngspice iverilog vvp signoff $(PYTHON)
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed; run .ci/run or install it" >&2; exit 1; }; \
+	done
+	@test -f /usr/local/lib/ngspice/ivlng.so || test -f /usr/lib/ngspice/ivlng.so || \
+	  { echo "error: ngspice's ivlng.so (d_cosim for Icarus) is missing" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+
+# ==============================================================================
+# Tests
+# ==============================================================================
+pytest:
+	cd python && $(PYTHON) -m pytest -q
+
+test: tools rtl rtl-test pytest signoff pending
+
+signoff: tools rtl
+	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log; \
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "error: sign-off failed" >&2; exit 1; }
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+demo: tools rtl
+	signoff sim $(CONFIG) adc_typical --corner tt -j 1 --out build/demo
+	@echo "== conversions at tt"; cat build/demo/spec/adc_typical/tt/codes.txt
+
+sim: tools rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 2
+
+boot-stress: tools
+	signoff sim $(CONFIG) boot_stress --corner fast -j 1
+
+first-conversion: tools rtl
+	signoff sim $(CONFIG) first_conversion --corner tt -j 1
+
+clean:
+	rm -rf build
