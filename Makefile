@@ -8,9 +8,11 @@ CONFIG  := signoff/poicyc.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test demo rtl rtl-test pytest signoff pending sim boot-stress first-conversion tools clean
+.PHONY: all test demo rtl rtl-test pytest signoff pending sim boot-stress first-conversion phase-gen tools clean
 
 all: rtl
+
+rtl: build/rtl/poicyc_sequencer.vvp
 
 include mk/rtl.mk
 
@@ -57,6 +59,9 @@ boot-stress: tools
 
 first-conversion: tools rtl
 	signoff sim $(CONFIG) first_conversion --corner tt -j 1
+
+phase-gen: tools rtl
+	signoff sim $(CONFIG) phase_gen --corner tt,slow,slow_cold,fast -j 4
 
 clean:
 	rm -rf build

@@ -45,7 +45,7 @@ def main():
     folder = Path(settings["dir"])
     files = ["spice/stage.spice", "spice/poicyc.spice", "spice/sequencer.spice", "bench/converter.inc"]
     text = ngspice.deck("poicyc five DC conversions", settings, files, body(), folder)
-    _, seconds = ngspice.run(text, folder, "transistors")
+    _, seconds = ngspice.run(text, folder, "transistors", minutes=90)
     pairs = codes.conversions(table.read_wrdata(folder / "conversions.txt", SIGNALS), float(settings["vdd"]))
     if len(pairs) != len(INPUTS):
         raise table.MeasurementError(f"{len(pairs)} conversions, {len(INPUTS)} expected")

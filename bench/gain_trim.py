@@ -47,7 +47,7 @@ def gains(settings, folder, codes, label):
     """{code: (first-cycle gain, recurring gain)}, and the CPU seconds."""
     points = [(code, sign) for code in codes for sign in (-1, 1)]
     text = ngspice.deck(f"poicyc stage gain, {label}", settings, FILES, body(points, float(settings["vdd"])), folder)
-    log, seconds = ngspice.run(text, folder, label)
+    log, seconds = ngspice.run(text, folder, label, minutes=60)
     values = table.figures(log)
     found = {}
     for code in codes:

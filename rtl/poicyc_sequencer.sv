@@ -125,7 +125,7 @@ module poicyc_sequencer (
     assign transfer_next = running_next && !phase_next[0] && phase_next >= 5'd4 && phase_next <= 5'(LAST_TRANSFER);
     assign sampling_next = !running_next || pretrack_next || track_next;
 
-    // amplify follows the edge that captured its decision
+    // DAC selection from the decision captured at this edge
     assign controls_next = {
         en,                                                  // bias_en
         pretrack_next || !running_next,                      // pre
