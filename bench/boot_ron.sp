@@ -5,7 +5,6 @@ boot_switch on-resistance and track settling
 
 .param period = 50n
 .param cycle  = {5*period}
-.param sink   = 20u
 
 * ==============================================================================
 * Supply and controls
@@ -32,7 +31,7 @@ Vsweep   sweep     0  pwl(0 0.32)
 Rsweep   sweep     in_sweep  1k
 Xsweep   vdd 0 in_sweep out_sweep trk pre boot_switch
 XCsweep  out_sweep 0  cap_cmim  w=18.2u  l=18.2u
-Bsink    out_sweep 0  i = {sink}*v(trk)/{vdd}
+Bsink    out_sweep 0  i = 20u*v(trk)/{vdd}
 
 * ==============================================================================
 * Settling
@@ -52,13 +51,14 @@ Spreset  out_settle plate hold 0 preset
 .control
 let steps = 11
 let cycle = 250n
+let sink  = 20u
 let ramp = vector(4*steps)
 let index = 0
 while index < steps
   let ramp[4*index]     = index*cycle + 6n
-  let ramp[4*index + 1] = 0.30 + 0.05*index + 20m
+  let ramp[4*index + 1] = 0.30 + 0.05*index + sink*1k
   let ramp[4*index + 2] = (index + 1)*cycle + 5n
-  let ramp[4*index + 3] = 0.30 + 0.05*index + 20m
+  let ramp[4*index + 3] = 0.30 + 0.05*index + sink*1k
   let index = index + 1
 end
 alter @vsweep[pwl] = ramp
@@ -84,13 +84,14 @@ while index < steps
   let at = index*cycle + 5*50n - 2n
   set at = "$&at"
   let drop = -1
+  let gate_source = -1
   meas tran drop find drop_wave at=$at
-  if drop < 0
-    echo "boot_ron_failure = no drop read at $at s"
+  meas tran gate_source find boost_wave at=$at
+  if drop < 0 or gate_source < 0
+    echo "boot_ron bench: nothing read at $at s"
     quit 1
   end
-  let ron[index] = drop/20u
-  meas tran gate_source find boost_wave at=$at
+  let ron[index] = drop/sink
   let boost[index] = gate_source
   let index = index + 1
 end
@@ -107,7 +108,7 @@ while index < 2
   let difference = 1
   meas tran difference find error_wave at=$at
   if difference = 1
-    echo "boot_ron_failure = no settling error read at $at s"
+    echo "boot_ron bench: no settling error read at $at s"
     quit 1
   end
   let error[index] = 1000*abs(difference)

@@ -9,7 +9,9 @@ boot_switch device stress with plates far from the input
 * Supply and controls
 * ==============================================================================
 * Pre-track is phase 19 and track phases 0 and 1, with a 1 ns gap between
-* them, after one phase of hold. Each switch has drivers of its own.
+* them, after one phase of hold. Each switch has a buf_1 of its own on each
+* control, about the share of the NAND gate that drives two switches in the
+* stage.
 
 Vdd      vdd       0  {vdd}
 Vpre     pre_src   0  pulse(0 {vdd} {period}       1n 1n {period - 2n}   1u)

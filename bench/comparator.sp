@@ -3,6 +3,9 @@ comparator thresholds, decision time and supply current
 * comparator.sp            both comparators on one ladder
 * ------------------------------------------------------------------------------
 
+.options reltol=1e-4
+* The trip points are read to 0.1 mV, finer than the default tolerance holds.
+
 .param vcm    = 0.55
 .param span   = 0.2
 .param period = 50n
@@ -73,7 +76,7 @@ let t_high = -1
 meas tran t_low  when v(outp_low)=$half  rise=1 td=60n
 meas tran t_high when v(outp_high)=$half rise=1 td=60n
 if t_low < 0 or t_high < 0
-  echo "comparator_failure = no trip point in the coarse ramp"
+  echo "comparator bench: no trip point in the coarse ramp"
   quit 1
 end
 meas tran d_low  find v(diff) at=t_low
@@ -83,16 +86,17 @@ meas tran d_high find v(diff) at=t_high
 * Window passes
 * ==============================================================================
 * A trip lies within one step of the previous pass below the input that first
-* showed it. Each pass ramps a window around that span, the high window
-* straight after the low one, in steps of 1 mV and then 0.1 mV a strobe.
-* Six strobes at the window's start come first, because the ladder taps take
-* a few strobes to reach the steady ripple that the strobes pump into them.
+* showed it. Each pass ramps a window four of its own steps wider than that
+* span on either side, 1 mV a strobe and then 0.1 mV a strobe, the high window
+* straight after the low one. Six strobes at the window's start come first,
+* because the ladder taps take a few strobes to reach the steady ripple that
+* the strobes pump into them.
 
 set previous = $coarse
 foreach step 1e-3 0.1e-3
   let guess_low  = d_low  - $previous/2
   let guess_high = d_high - $previous/2
-  let reach  = $previous/2 + 2*$step
+  let reach  = $previous/2 + 4*$step
   let count  = floor(2*reach/$step + 0.5)
   let window = count*$period
   set window = "$&window"
@@ -119,7 +123,7 @@ foreach step 1e-3 0.1e-3
   meas tran t_low  when v(outp_low)=$half  rise=1 td=60n
   meas tran t_high when v(outp_high)=$half rise=1 td=$start_high
   if t_low < 0 or t_high < 0
-    echo "comparator_failure = no trip point in the $step V window"
+    echo "comparator bench: no trip point in the $step V window"
     quit 1
   end
   meas tran d_low  find v(diff) at=t_low
@@ -136,6 +140,7 @@ let error_high_mv = 1000*(trip_high - 0.125)
 let error_low_mv  = 1000*(trip_low + 0.125)
 let error_sum_mv  = abs(error_high_mv) + abs(error_low_mv)
 let threshold_error_mv = max(abs(error_high_mv), abs(error_low_mv))
+* supply current per comparator
 let supply_ua = -1e6*supply_current/2
 set error_high_mv      = "$&error_high_mv"
 set error_low_mv       = "$&error_low_mv"
@@ -182,10 +187,18 @@ set stop      = "$&stop"
 tran 0.05n $stop 0 0.2n
 
 * strobes 8, 10, 12 and 14 take the 1 mV decisions
+let delay_rise_high = -1
+let delay_fall_high = -1
+let delay_rise_low  = -1
+let delay_fall_low  = -1
 meas tran delay_rise_high trig v(strobe) val=$half rise=8  targ v(outp_high) val=$half rise=1 td=$rise_high
 meas tran delay_fall_high trig v(strobe) val=$half rise=10 targ v(outp_high) val=$half fall=1 td=$fall_high
 meas tran delay_rise_low  trig v(strobe) val=$half rise=12 targ v(outp_low)  val=$half rise=1 td=$rise_low
 meas tran delay_fall_low  trig v(strobe) val=$half rise=14 targ v(outp_low)  val=$half fall=1 td=$fall_low
+if delay_rise_high < 0 or delay_fall_high < 0 or delay_rise_low < 0 or delay_fall_low < 0
+  echo "comparator bench: a 1 mV decision was not taken"
+  quit 1
+end
 let decision_ns = 1e9*max(max(delay_rise_high, delay_fall_high), max(delay_rise_low, delay_fall_low))
 
 * ==============================================================================

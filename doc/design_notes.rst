@@ -30,3 +30,155 @@ plates sit at VCMI and the outputs are shorted, as the plan asks.
 
 2 Design failures
 -----------------
+
+Each note gives what failed, the cause, and the fix. Figures name the bench
+and corner that gave them.
+
+2.1 OTA gain short of the row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first OTA gave 74 to 82 dB. The lv NMOS devices lose output resistance
+at about 1/V of drain current whatever their length, so a 200 uA sink is only
+about 5 kOhm. Fixed with folded-cascode gain boosters, 1 um sinks and 0.5 um
+cascodes, with the cascode bias drawn at the same current density so that the
+booster fold nodes sit at 0.16 V. ota_ac now gives 83.9 dB at slow and 88.8 dB
+at tt.
+
+2.2 PMOS-side booster dead at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Its NMOS tail, with 0.7 V on the drain, drew 30 % more than the fold sources
+could supply. The tail is now cascoded so that it sees the replica's drain
+voltage.
+
+2.3 Booster common-mode branch starved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The common-mode branch of each booster was sized 1.75 times its partners
+instead of 2, and carried 0.1 to 0.5 uA. Every device in that branch is now
+exactly twice its partner.
+
+2.4 OTA start-up near the limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the CMFB driving the whole sinks, 3 pF sat on its control node and
+start-up after en took about 0.9 us. 86 % of each sink now sits on the replica
+bias and 14 % under common-mode control, with 48 fF switched capacitors;
+ota_startup gives 0.4 to 0.7 us over the corners. The sink-to-replica ratio
+then left a 17 mV output common-mode error until the fixed sinks were resized.
+
+2.5 Booster loops short of phase margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NMOS-side booster's 1.8 uA branches put a pole near 200 MHz, and the
+PMOS-side booster was too fast with a 0.15 um cascode (52 to 58 degrees). The
+NMOS-side booster now runs about 4.5 uA a branch and the main PMOS cascode is
+0.3 um long, which gives 60 degrees or more at every corner in ota_loop. Its
+noise is about 30 % of the OTA's at 10 MHz, and a larger booster current would
+cost margin at slow_cold.
+
+2.6 Residue loop margin at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota_loop gave 46 degrees in hold at slow_cold with the first MDAC. The b1out
+gate measured 5.4 kOhm at 0.55 V there, against 347 Ohm at tt. The b1out and
+b2out gates were made three times wider, which gave 61 degrees in hold on a
+local copy of the loop.
+
+2.7 Operating point of the converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first converter run stopped at the operating point. d_cosim delivers no
+output before its first event, so every sequencer output read 0 and every
+plate node floated. The registers that reset high (pre, smp, t12cmi, t3cmi)
+now take their reset value from rst_n in the co-simulation wrapper, as the
+RTL's asynchronous reset gives it.
+
+2.8 Operating point at slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+residue_settle stopped at the operating point at slow. The switched-capacitor
+CMFB node of the OTA has no DC path, and gmin and source stepping did not
+converge. A leakage device from that node to the replica bias did not help. A
+.nodeset on that node in the stage and converter boards did, and the stage
+board also starts it with .ic near its settled level.
+
+2.9 Ideal bias source
+~~~~~~~~~~~~~~~~~~~~~
+
+An ideal 10 uA source on ibias stopped a transient at t = 0 with 'timestep too
+small'. The boards now carry 1 pF of pad capacitance on that pin.
+
+2.10 Simulation time
+~~~~~~~~~~~~~~~~~~~~
+
+A time step argument of 0.2 ns caps ngspice's step at 0.2 ns, so a converter
+run took at least five points a nanosecond. The converter decks now use 1 ns.
+reltol of 1e-3 moved the first-cycle gain by 0.1 % against 1e-4, and 1e-5
+moved it by 0.02 % more (code 64, tt, gain_trim deck run by hand with a plain
+transmission gate in place of the bootstrapped switch), so the gain
+and settling benches keep 1e-4 and the converter decks run at the default.
+
+2.11 Comparator kickback through the source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A StrongARM comparator with a switched tail put its thresholds 41 and 37 mV
+outward behind the 1 kOhm bench source. The falling tail kicks each input gate
+in proportion to its overdrive, the stiff ladder taps recover and the signal
+side does not. A double-tail comparator with drain-switched input pairs and a
+slow integration of about 1 ns brought the error to about 2 mV. Its first
+drain switch (0.3/1 um) left the input pairs in triode and the mismatch offset
+above 40 mV, and the 2/0.3 um switch now acts as a cascode. The latch offset
+then dominated (sigma about 16 mV) until larger stage-2 pull-downs and latch
+PMOS brought it to 5 to 7 mV.
+
+2.12 Comparator bench resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two of the eight mismatch samples found no trip point in a 0.1 mV window,
+because reltol of 1e-3 moved the trip by about 0.3 mV. The deck sets reltol to
+1e-4 and widens each window by four steps on either side.
+
+2.13 Bootstrap level set by the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single charging PMOS gated by the switch gate topped the capacitor up from
+vdd while the gate rose, so the boost came out near vdd whatever the capacitor
+size. Two PMOS in series, one of them on the internal track signal, now set
+the boost by the capacitor ratio (1.12 V at 1.32 V). With the bottom-plate
+release only one inverter behind, the floating bottom plate was pulled to
+-0.14 V and devices saw up to 1.55 V; a 54 fF load on that inverter fixed it.
+
+2.14 Phase generator size and timing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first phase generator used latches (528 transistors) and took twice the
+simulation time. It now uses nand2/o21ai state loops timed from one shared
+delay line (336 transistors). Openings timed from the sequencer's own output
+edge could not track the corner, and are timed from the delay line too. The
+switching windows rise at the falling clock edge, so that nothing has to move
+with the sequencer's outputs at the rising edge.
+
+3 Open findings
+---------------
+
+3.1 First-cycle and recurring gains differ
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+gain_trim measures the first-cycle gain from the input step and the recurring
+gain from one transfer output to the next. In the CI run the first-cycle gain
+exceeds the recurring gain by 0.30 to 0.40 % in the four mismatch samples that
+ran (tt), and the chosen codes (69 to 74) leave 0.157 to 0.204 % of error. Two
+hand runs of the gain_trim deck at code 64, made with a plain transmission
+gate standing in for the bootstrapped switch, gave a split of -0.36 %, and
+the same with the comparator strobe held low. The split therefore follows the
+sampling switch and not the comparator reset of design-review finding DR3, so
+the first-cycle sampling path is where it must be mended. Until then no trim
+code meets gain_error_trimmed, which stands in signoff/pending.
+
+3.2 Operating point at slow_cold and with some mismatch draws
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the .nodeset of note 2.8, the operating point still fails at slow_cold
+(residue_settle, adc_agree) and in 4 of 8 gain_trim mismatch samples at tt.
+Those runs give no figure, and their rows stand in signoff/pending.

@@ -44,9 +44,12 @@ is also a row of signoff/pending.
      - serious
      - Evaluation from the falling clock edge, reset from phase_gen at least
        0.5 ns after the C1/C2 top plates open.
-     - phase_gen bench prints reset_margin_ns at every corner; gain_trim
-       prints gain_split_pct (first minus recurring cycle)
-     - covered
+     - phase_gen rows phase_gen_reset_margin, phase_gen_gap_min and
+       phase_gen_gap_max at every corner; gain_trim prints gain_split_pct
+       (first minus recurring cycle)
+     - open: the reset margin rows are new in this configuration; the gains
+       differ by 0.30 to 0.40 %, a split that follows the sampling switch,
+       not the comparator reset (design note 3.1)
    * - DR4
      - In-loop switches of 2 kOhm put a pole near 370 MHz and cost about 38
        degrees of phase margin in hold.
@@ -70,9 +73,9 @@ is also a row of signoff/pending.
      - serious
      - Pre-track phase through a plain transmission gate before the boosted
        gate rises; boost at most 1.25 V; cascoded pull-down.
-     - make boot-stress (boot_stress bench at fast), result in the boot switch
-       note
-     - covered
+     - make boot-stress (boot_stress bench at fast), result in design note 4
+     - open: boosted devices peak at 1.248 V, but edge ringing on rail-driven
+       control nodes reaches 1.363 V
    * - DR7
      - The first conversion after power-up or en rising falls inside the OTA
        start-up and is flagged valid.
@@ -80,7 +83,7 @@ is also a row of signoff/pending.
      - Park with the sampling switch off; 24-clock wait after reset or en
        rising; valid low until the first whole conversion.
      - Icarus test of the wait; make first-conversion (supply ramp and en
-       rising on transistors)
+       rising on transistors), result in design note 4
      - covered
    * - DR8
      - The trim series node has no DC path, so the stage .op is singular.

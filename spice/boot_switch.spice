@@ -19,7 +19,7 @@ XM3  trk_on   trk_b    vss      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XM4  trk_on   trk_b    vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 XM5  trk_off  trk_on   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XM6  trk_off  trk_on   vdd      vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XC2  trk_off  vss      cap_cmim  w=6u  l=6u   ; slows trk_off
+XC1  trk_off  vss      cap_cmim  w=6u   l=6u   ; 54 fF, slows trk_off
 
 XM7  pre_b    pre      vss      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XM8  pre_b    pre      vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
@@ -34,7 +34,7 @@ XM10 pre_on   pre_b    vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 * shares its charge with the gate and the boost stays set by the capacitor
 * ratio.
 
-XC1  top      bottom   cap_cmim  w=10u  l=10u  ; 150 fF, about 10 times the gate
+XC2  top      bottom   cap_cmim  w=10u  l=10u  ; 150 fF, 1.12 V of boost at 1.32 V
 XM11 charge   trk_on   vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 XM12 top      gate     charge   top  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XM13 bottom   trk_off  vss      vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ; grounds the bottom before the gate falls
@@ -44,6 +44,7 @@ XM14 bottom   gate     in       vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 * Gate drive
 * ==============================================================================
 
+* gate from the top plate
 XM15 gate     control  top      top  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 XM16 control  trk_on   vdd      vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 XM17 control  trk_on   bottom   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -57,6 +58,7 @@ XM20 middle   trk_off  vss      vss  sg13_lv_nmos  w=0.3u  l=0.5u   ng=1  ; weak
 * Switches
 * ==============================================================================
 
+* sampling switch, pre-track gate
 XM21 in       gate     out      vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ; ron under 2 kOhm at slow_cold
 XM22 in       pre_on   out      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XM23 in       pre_b    out      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1

@@ -30,18 +30,22 @@ XM8  right       strobe    vdd           vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=
 * Latch stage
 * ==============================================================================
 
+* strobe complement and latch supply
 XM9  strobe_b    strobe    vss           vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XM10 strobe_b    strobe    vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XM11 latch_vdd   strobe_b  vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-XM12 decidep     decidem   latch_vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1  ; matching
-XM13 decidem     decidep   latch_vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1
-XM14 decidep     decidem   vss           vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1
-XM15 decidem     decidep   vss           vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1
+* cross-coupled pair
+XM12 decide_p    decide_n  latch_vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1  ; matching
+XM13 decide_n    decide_p  latch_vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1
+XM14 decide_p    decide_n  vss           vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1
+XM15 decide_n    decide_p  vss           vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1
 
 * held low until the input stage has integrated
-XM16 decidep     left      vss           vss  sg13_lv_nmos  w=4u    l=1u     ng=1  ; slows integration
-XM17 decidem     right     vss           vss  sg13_lv_nmos  w=4u    l=1u     ng=1
+* Their gate load stretches integration to about a nanosecond, long after the
+* strobe kick on the inputs has decayed through the source.
+XM16 decide_p    left      vss           vss  sg13_lv_nmos  w=4u    l=1u     ng=1  ; slows integration
+XM17 decide_n    right     vss           vss  sg13_lv_nmos  w=4u    l=1u     ng=1
 
 * ==============================================================================
 * Buffers and SR latch
@@ -49,10 +53,10 @@ XM17 decidem     right     vss           vss  sg13_lv_nmos  w=4u    l=1u     ng=
 * Equal inverters load the regenerative nodes the same way whatever state
 * the SR latch holds.
 
-XM18 set_p_b     decidep   vss           vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XM19 set_p_b     decidep   vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XM20 set_n_b     decidem   vss           vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XM21 set_n_b     decidem   vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XM18 set_p_b     decide_p  vss           vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XM19 set_p_b     decide_p  vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XM20 set_n_b     decide_n  vss           vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XM21 set_n_b     decide_n  vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * outp = nand(set_p_b, outn)
 XM22 outp        set_p_b   vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
@@ -74,8 +78,8 @@ Cw1  left        vss  1f
 Cw2  right       vss  1f
 Cw3  pair_left   vss  1f
 Cw4  pair_right  vss  1f
-Cw5  decidep     vss  1f
-Cw6  decidem     vss  1f
+Cw5  decide_p    vss  1f
+Cw6  decide_n    vss  1f
 Cw7  inp         vss  1f
 Cw8  inn         vss  1f
 Cw9  refp        vss  1f

@@ -58,8 +58,7 @@ at3    [t3cmi_q rst_d]  t3cmi_d  sequencer_or
 * ==============================================================================
 * Outputs
 * ==============================================================================
-* The registers are unknown until the first clock edge, and out_undef = 0
-* holds every output low until then.
+* Registers that are still unknown read low (out_undef = 0).
 
 aoutputs [bias_en_d pre_d trk_d smp_d t12cmi_d t12sum_d t3cmi_d t3sum_d b1out_d
 +         b2out_d selp_d seln_d selcm_d cmp_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d

@@ -33,7 +33,38 @@ the transistor simulations.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/poicyc.toml` on a clean
+clone of commit 10a1863 (schematic netlists, fixed mismatch seeds), unless the
+row says otherwise. Each is the worst over the corners or samples that the
+row names. Rows of the real-number model and the sequencer flow are not built
+yet, and every unmet row is listed in signoff/pending with its reason.
+
+| Row | Limit | Figure | Where | State |
+|---|---|---|---|---|
+| OTA DC gain at output common mode | >= 80 dB | 83.8 dB | slow | met |
+| Residue loop phase margin, hold/transfer/amplify, codes 0/64/127 | >= 55 deg | 60.8 deg | slow_cold | met |
+| CMFB loop phase margin | >= 55 deg | 92.3 deg | fast | met |
+| Gain-boost loops phase margin | >= 55 deg | 61.6 deg | slow_cold | met |
+| OTA start-up after supply ramp and en | <= 1.0 us | 0.70 us | slow_cold | met |
+| Comparator threshold error, 8 mismatch samples | <= 60 mV | 15.3 mV | tt | met (bench as committed; see below) |
+| Residue error 35 ns after a 1 V step | <= 0.5 mV | 5.40 mV | slow | pending |
+| Interstage gain error after trim, 8 samples | +-0.025 % | 0.204 % | tt | pending |
+| Power, bench references excluded | <= 1.5 mW | ADC_POWER | tt | ADC_POWER_STATE |
+| Code error, six DC conversions, offset removed | <= 1.0 LSB | ADC_TYP | tt | ADC_TYP_STATE |
+| Code error, five DC conversions, offset removed | <= 2.0 LSB | 0.63 LSB | tt, slow; slow_cold has no operating point | pending |
+
+OTA power is 0.612 mW at tt (ota_ac). The comparator row of that run used an
+earlier comparator deck in which two samples found no trip point; the deck as
+committed sets its own reltol, and `signoff sim` on it gave 3.1 to 15.3 mV over
+the same eight samples. The new phase_gen rows (reset margin, non-overlap gap)
+were run with `signoff sim` at the four corners, not in that run: reset margin
+0.81 ns (fast), gap 0.506 to 1.885 ns.
+
+The whole CI run takes about 75 minutes on 8 cores. The slowest benches are
+gain_trim (about 2,100 CPU seconds a sample), adc_agree (about 2,000 CPU
+seconds a corner) and adc_typical (about 2,400 CPU seconds), far above the
+180 CPU-minute budget of the plan. The phase generator's 336 kit transistors
+are about half of every converter simulation.
 
 ## Use
 
