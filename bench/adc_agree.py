@@ -26,6 +26,7 @@ def input_source(name, sign):
 
 
 def body():
+    """Input sources and run; without quit, batch mode runs the .tran a second time."""
     stop = FIRST_CHANGE + len(INPUTS) * CONVERSION - 0.3e-6
     return "\n".join([
         input_source("inp", +1), input_source("inn", -1),
@@ -36,6 +37,7 @@ def body():
         "run",
         "let vin = v(inp) - v(inn)", "let trk = v(xdut.trk)",
         "wrdata conversions.txt " + " ".join(SIGNALS),
+        "quit",
         ".endc",
     ])
 

@@ -40,7 +40,8 @@ def body(points, vdd):
                   "let residue = v(outp) - v(outn)",
                   f"meas tran x1_{name(code, sign)} find residue at={first:.5g}",
                   f"meas tran x2_{name(code, sign)} find residue at={second:.5g}"]
-    return "\n".join(lines + [".endc"])
+    # without quit, batch mode runs the .tran once more after the control block
+    return "\n".join(lines + ["quit", ".endc"])
 
 
 def gains(settings, folder, codes, label):

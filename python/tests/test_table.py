@@ -20,6 +20,11 @@ def test_reads_columns_by_name(tmp_path):
     assert list(data["valid"]) == [0, 1.2]
 
 
+def test_node_voltages_answer_to_their_node_name(tmp_path):
+    path = write(tmp_path, " time  vin  v(valid)\n 0 0.1 0\n 1e-9 0.2 1.2\n")
+    assert list(table.read_wrdata(path, ["valid"])["valid"]) == [0, 1.2]
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(table.MeasurementError, match="no such"):
         table.read_wrdata(tmp_path / "absent.txt", ["vin"])
