@@ -182,3 +182,73 @@ code meets gain_error_trimmed, which stands in signoff/pending.
 With the .nodeset of note 2.8, the operating point still fails at slow_cold
 (residue_settle, adc_agree) and in 4 of 8 gain_trim mismatch samples at tt.
 Those runs give no figure, and their rows stand in signoff/pending.
+
+4 Runs outside CI
+-----------------
+
+The runs below are make targets or `signoff sim` runs on the schematics, run
+once and not part of the sign-off rows.
+
+4.1 First conversion after power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make first-conversion` (bench first_conversion, tt): the supply ramps from 0
+in 200 ns, en rises at 400 ns and start is held high. The first valid pulse
+came at 2.63 us and the three conversions of 123.4 mV all gave code 638, so
+the first code lies 0 LSB from the later ones (design-review finding DR7). The
+deck of that run still repeated its transient in batch mode and was stopped
+after the first one; its table was read with bench/adc_codes.py.
+
+4.2 Bootstrapped switch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+boot_ron gives at most 842 Ohm over 0.30 to 0.80 V at slow_cold and 424 Ohm
+at fast, against the 2 kOhm budget, and a track settling error of 0.5 uV with
+0.5 pF behind the switch. `make boot-stress` (bench boot_stress, fast) prints
+the peak gate-source, gate-drain and drain-source voltage of all 23 devices
+with the plates preset 0.5 to 0.6 V away from the input. The boosted devices
+stay within the 1.32 V budget (switch 1.248 V gate-source, 1.245 V
+gate-drain), but edge ringing on control nodes driven to the rails reaches
+1.363 V for tens of picoseconds (the switch-off inverter gate and the
+pre-track inverters). Design-review finding DR6 stays open on that figure.
+
+4.3 Comparators at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator bench without mismatch gave the following threshold errors and
+decision times at 1 mV overdrive.
+
+==========  ==============  =============  ============  ===========
+Corner      error_high_mv   error_low_mv   decision_ns   current uA
+==========  ==============  =============  ============  ===========
+tt          -0.36           +0.41          2.22          5.36
+slow        -0.28           +0.25          3.08          4.14
+slow_cold   -0.47           +0.46          2.78          3.94
+fast        -0.64           +0.65          1.67          6.73
+==========  ==============  =============  ============  ===========
+
+With eight mismatch samples at tt the worst error is 15.3 mV and the largest
+sum of both errors 22.8 mV, which is 0.09 LSB of last-decision DNL. Three
+crossings run by hand in ngspice (ff 85 C 1.08 V bcs; ff -20 C 1.32 V wcs;
+ss 85 C 1.08 V bcs) kept every threshold within 0.95 mV and every decision
+within 3.1 ns.
+
+4.4 Phase generator
+~~~~~~~~~~~~~~~~~~~
+
+The phase_gen bench gave the following timing at the four corners.
+
+==========  ==========  ==========  ===========  ===============
+Corner      gap_min_ns  gap_max_ns  late_min_ns  reset_margin_ns
+==========  ==========  ==========  ===========  ===============
+tt          0.717       1.242       0.456        1.142
+slow        1.084       1.885       0.699        1.729
+slow_cold   0.936       1.664       0.627        1.503
+fast        0.506       0.876       0.319        0.806
+==========  ==========  ==========  ===========  ===============
+
+The gap at fast clears 0.5 ns by 6 ps. The bottom-plate switches open 0.70 to
+0.77 ns after the top-plate ones at the slow corners, later than the 0.3 to
+0.5 ns of the plan, because the delay line moves 2.2 times from fast to slow.
+Switches close 2.2 ns after the clock edge at tt and 3.4 ns at slow, 0.4 ns
+over the 3 ns that the settling budget allows for non-overlap and drivers.

@@ -49,11 +49,15 @@ yet, and every unmet row is listed in signoff/pending with its reason.
 | Comparator threshold error, 8 mismatch samples | <= 60 mV | 15.3 mV | tt | met (bench as committed; see below) |
 | Residue error 35 ns after a 1 V step | <= 0.5 mV | 5.40 mV | slow | pending |
 | Interstage gain error after trim, 8 samples | +-0.025 % | 0.204 % | tt | pending |
-| Power, bench references excluded | <= 1.5 mW | ADC_POWER | tt | ADC_POWER_STATE |
-| Code error, six DC conversions, offset removed | <= 1.0 LSB | ADC_TYP | tt | ADC_TYP_STATE |
+| Power, bench references excluded | <= 1.5 mW | 0.650 mW | tt | met |
+| Code error, six DC conversions, offset removed | <= 1.0 LSB | 0.74 LSB | tt | met |
 | Code error, five DC conversions, offset removed | <= 2.0 LSB | 0.63 LSB | tt, slow; slow_cold has no operating point | pending |
 
-OTA power is 0.612 mW at tt (ota_ac). The comparator row of that run used an
+OTA power is 0.612 mW at tt (ota_ac). In that run the post-processing of
+adc_typical stopped on the column names of its table; the 0.74 LSB above is
+bench/adc_codes.py run afterwards on the table that the run wrote, with the
+reader since mended. The six conversions gave codes 57, 234, 423, 617, 807 and
+962 for -443.7, -271.3, -86.9, 102.1, 287.7 and 438.9 mV. The comparator row of that run used an
 earlier comparator deck in which two samples found no trip point; the deck as
 committed sets its own reltol, and `signoff sim` on it gave 3.1 to 15.3 mV over
 the same eight samples. The new phase_gen rows (reset margin, non-overlap gap)
