@@ -64,9 +64,13 @@ the same eight samples. The new phase_gen rows (reset margin, non-overlap gap)
 were run with `signoff sim` at the four corners, not in that run: reset margin
 0.81 ns (fast), gap 0.506 to 1.885 ns.
 
-The whole CI run takes about 75 minutes on 8 cores. The slowest benches are
+In the run on 10a1863 the benches took about 70 minutes on 8 cores, shared
+with other simulations, and the run was stopped before its verdict while
+adc_typical repeated its transient in batch mode (since mended with quit in
+the decks). The faults check was not reached in that run. The slowest benches are
 gain_trim (about 2,100 CPU seconds a sample), adc_agree (about 2,000 CPU
-seconds a corner) and adc_typical (about 2,400 CPU seconds), far above the
+seconds a corner, both transients counted) and adc_typical (about 2,400 CPU
+seconds for its first transient), far above the
 180 CPU-minute budget of the plan. The phase generator's 336 kit transistors
 are about half of every converter simulation.
 
