@@ -139,12 +139,15 @@ let trip_high = d_high - $previous/2
 let error_high_mv = 1000*(trip_high - 0.125)
 let error_low_mv  = 1000*(trip_low + 0.125)
 let error_sum_mv  = abs(error_high_mv) + abs(error_low_mv)
+* the last decision's middle code widens by the signed difference
+let spread_mv     = abs(error_high_mv - error_low_mv)
 let threshold_error_mv = max(abs(error_high_mv), abs(error_low_mv))
 * supply current per comparator
 let supply_ua = -1e6*supply_current/2
 set error_high_mv      = "$&error_high_mv"
 set error_low_mv       = "$&error_low_mv"
 set error_sum_mv       = "$&error_sum_mv"
+set spread_mv          = "$&spread_mv"
 set threshold_error_mv = "$&threshold_error_mv"
 set supply_ua          = "$&supply_ua"
 
@@ -208,6 +211,7 @@ let decision_ns = 1e9*max(max(delay_rise_high, delay_fall_high), max(delay_rise_
 echo "error_high_mv = $error_high_mv"
 echo "error_low_mv = $error_low_mv"
 echo "error_sum_mv = $error_sum_mv"
+echo "spread_mv = $spread_mv"
 echo "threshold_error_mv = $threshold_error_mv"
 echo "decision_ns = $&decision_ns"
 echo "supply_ua = $supply_ua"

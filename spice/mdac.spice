@@ -24,7 +24,7 @@ XC3p0  t3p  outp cap_cmim w=6.40u l=6.40u    $ C3 250 fF
 XC3p1  t3p  outp cap_cmim w=6.40u l=6.40u
 XC3p2  t3p  outp cap_cmim w=6.40u l=6.40u
 XC3p3  t3p  outp cap_cmim w=6.40u l=6.40u
-XTRp   vdd vss t12p smpp vcm smp_e trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
+XTRp   vdd vss t12p smpp vcmi smp_e trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
 
 * ==============================================================================
 * Capacitors, n side
@@ -41,7 +41,7 @@ XC3n0  t3n  outn cap_cmim w=6.40u l=6.40u
 XC3n1  t3n  outn cap_cmim w=6.40u l=6.40u
 XC3n2  t3n  outn cap_cmim w=6.40u l=6.40u
 XC3n3  t3n  outn cap_cmim w=6.40u l=6.40u
-XTRn   vdd vss t12n smpn vcm smp_e trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
+XTRn   vdd vss t12n smpn vcmi smp_e trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
 
 * ==============================================================================
 * Top-plate switches

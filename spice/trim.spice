@@ -5,7 +5,7 @@
 * because every unit is always on one side or the other. The unit of 2.5 fF gives
 * 0.127 fF a code, 0.05 % of C1, and code 127 adds 16.1 fF (6.4 % of C1).
 
-.subckt trim vdd vss top bot vcm rst t6 t5 t4 t3 t2 t1 t0
+.subckt trim vdd vss top bot ref rst t6 t5 t4 t3 t2 t1 t0
 
 * ==============================================================================
 * Series capacitor
@@ -13,54 +13,59 @@
 XCs    top ser cap_cmim w=3.31u l=3.31u    $ 17.0 fF, sets the code step with 2.5 fF units
 
 * series node reset during track; only DC path of ser
-XMrst  ser rst vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, 17 fF node, 100 ns to settle
+XMrst  ser rst ref vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, strong at VCMI
 
 * ==============================================================================
 * Bit switches
 * ==============================================================================
 * Each bit's units sit on b<i>: to bot through a transmission gate when the bit
-* is set, to vcm through one NMOS when it is clear. The gates are static.
+* is set, to ref (VCMI) through one NMOS when it is clear. The gates are static.
+* Both paths carry signal charge in every amplify and transfer phase, because
+* the series node follows C1's plates, so each is sized for a time constant
+* under 1 ns with its units. Off units at VCM behind 0.5 um NMOS switches were
+* about 100 kOhm at slow and left a settling tail of a few percent of each step.
+
 XI0n   t0b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ static inverter
 XI0p   t0b t0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT0n   b0 t0  bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ 2.5 fF behind 17 fF, any size settles
+XT0n   b0 t0  bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ 2.5 fF, any size settles
 XT0p   b0 t0b bot vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XO0    b0 t0b vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ off units only need a DC level
+XO0    b0 t0b ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XI1n   t1b t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI1p   t1b t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XT1n   b1 t1  bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XT1p   b1 t1b bot vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XO1    b1 t1b vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XO1    b1 t1b ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XI2n   t2b t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI2p   t2b t2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XT2n   b2 t2  bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XT2p   b2 t2b bot vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XO2    b2 t2b vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XO2    b2 t2b ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XI3n   t3b t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI3p   t3b t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XT3n   b3 t3  bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XT3p   b3 t3b bot vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XO3    b3 t3b vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT3p   b3 t3b bot vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XO3    b3 t3b ref vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 XI4n   t4b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI4p   t4b t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT4n   b4 t4  bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XT4p   b4 t4b bot vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XO4    b4 t4b vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT4n   b4 t4  bot vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT4p   b4 t4b bot vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XO4    b4 t4b ref vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 XI5n   t5b t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI5p   t5b t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT5n   b5 t5  bot vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 80 fF behind 17 fF
-XT5p   b5 t5b bot vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XO5    b5 t5b vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XT5n   b5 t5  bot vss sg13_lv_nmos w=2u l=0.13u ng=1      $ 80 fF, under 1 ns at mid-rail, slow_cold
+XT5p   b5 t5b bot vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XO5    b5 t5b ref vss sg13_lv_nmos w=2u l=0.13u ng=1      $ 80 fF at 0.30 V
 
 XI6n   t6b t6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI6p   t6b t6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XT6n   b6 t6  bot vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 160 fF behind 17 fF
-XT6p   b6 t6b bot vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XO6    b6 t6b vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XT6n   b6 t6  bot vss sg13_lv_nmos w=4u l=0.13u ng=1      $ 160 fF, under 1 ns at mid-rail, slow_cold
+XT6p   b6 t6b bot vdd sg13_lv_pmos w=8u l=0.13u ng=1
+XO6    b6 t6b ref vss sg13_lv_nmos w=2u l=0.13u ng=1      $ the off branch sets the settling tail
 
 * ==============================================================================
 * Unit array
