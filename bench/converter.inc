@@ -2,7 +2,10 @@
 * converter.inc            board around the whole converter
 * ------------------------------------------------------------------------------
 * The including deck adds the input sources inp_src / inn_src and the run.
-* Supply ramp and en rising are set by the parameters below.
+* Supplies, references and bias rise from zero over supply_ramp, as on the
+* part, so that the operating point is the trivial one at zero supply and the
+* decks start their transient with uic. en follows the supply unless en_rise
+* sets a later edge.
 
 .param trim_code = 64
 .param tbit6 = {floor(trim_code/64)}
@@ -13,17 +16,17 @@
 .param tbit1 = {floor(trim_code/2)  - 2*floor(trim_code/4)}
 .param tbit0 = {trim_code           - 2*floor(trim_code/2)}
 .param force_on = 0 force_cycle = 1 force_d = 0
-.param supply_start = 1 supply_ramp = 1n en_start = 1 en_rise = 1n
+.param supply_ramp = 20n en_rise = 20n
 
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
-Vdda   vdda 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
-Vddd   vddd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
-Vrefp  refp_src 0 0.80
-Vrefn  refn_src 0 0.30
-Vcm    cm_src   0 0.55
-Vcmi   cmi_src  0 0.30
+Vdda   vdda 0 pwl(0 0 {supply_ramp} {vdd})
+Vddd   vddd 0 pwl(0 0 {supply_ramp} {vdd})
+Vrefp  refp_src 0 pwl(0 0 {supply_ramp} 0.80)
+Vrefn  refn_src 0 pwl(0 0 {supply_ramp} 0.30)
+Vcm    cm_src   0 pwl(0 0 {supply_ramp} 0.55)
+Vcmi   cmi_src  0 pwl(0 0 {supply_ramp} 0.30)
 Rrefp  refp_src vrefp 10
 Rrefn  refn_src vrefn 10
 Rcm    cm_src   vcm   10
@@ -32,7 +35,7 @@ Cdrefp vrefp 0 100p
 Cdrefn vrefn 0 100p
 Cdcm   vcm   0 100p
 Cdcmi  vcmi  0 100p
-Ibias  ibias 0 10u
+Ibias  ibias 0 pwl(0 0 {supply_ramp} 10u)
 Cpad   ibias 0 1p
 
 * ==============================================================================
@@ -42,18 +45,18 @@ Vclk   clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 Rclk   clk_src clk 1k
 Vrst   rst_src 0 pwl(0 0 60n 0 61n {vdd})
 Rrst   rst_src rst_n 1k
-Vstart start_src 0 {vdd}
+Vstart start_src 0 pwl(0 0 {supply_ramp} {vdd})
 Rstart start_src start 1k
-Ven    en_src 0 pwl(0 {vdd*en_start} {en_rise} {en_start*vdd} {en_rise+1n} {vdd})
+Ven    en_src 0 pwl(0 0 {en_rise} {en_rise > supply_ramp ? 0 : vdd} {en_rise+1n} {vdd})
 Ren    en_src en 1k
 
-Vt6    t6_src 0 {vdd*tbit6}
-Vt5    t5_src 0 {vdd*tbit5}
-Vt4    t4_src 0 {vdd*tbit4}
-Vt3    t3_src 0 {vdd*tbit3}
-Vt2    t2_src 0 {vdd*tbit2}
-Vt1    t1_src 0 {vdd*tbit1}
-Vt0    t0_src 0 {vdd*tbit0}
+Vt6    t6_src 0 pwl(0 0 {supply_ramp} {vdd*tbit6})
+Vt5    t5_src 0 pwl(0 0 {supply_ramp} {vdd*tbit5})
+Vt4    t4_src 0 pwl(0 0 {supply_ramp} {vdd*tbit4})
+Vt3    t3_src 0 pwl(0 0 {supply_ramp} {vdd*tbit3})
+Vt2    t2_src 0 pwl(0 0 {supply_ramp} {vdd*tbit2})
+Vt1    t1_src 0 pwl(0 0 {supply_ramp} {vdd*tbit1})
+Vt0    t0_src 0 pwl(0 0 {supply_ramp} {vdd*tbit0})
 Rt6    t6_src trim6 1k
 Rt5    t5_src trim5 1k
 Rt4    t4_src trim4 1k
@@ -90,9 +93,6 @@ XDUT   vdda 0 vddd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst_n start en
 +      trim6 trim5 trim4 trim3 trim2 trim1 trim0 force_en fc3 fc2 fc1 fc0 fd1 fd0
 +      data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid poicyc
 
-* The switched-capacitor CMFB node has no DC path, so the operating point
-* needs a hint at slow corners; the 24-clock wait settles it.
-.nodeset v(xdut.xst.xota.cmfb)=0.25
 
 * output pins drive one kit gate input each
 Cld9   data9 0 3f

@@ -11,12 +11,12 @@ poicyc first conversion after supply ramp and en rising
 .include ../spice/sequencer.spice
 .include converter.inc
 
-.param supply_start = 0 supply_ramp = 200n en_start = 0 en_rise = 400n
+.param supply_ramp = 200n en_rise = 400n
 .param vd = 0.1234
 Vinp   inp_src 0 {0.55+vd/2}
 Vinn   inn_src 0 {0.55-vd/2}
 
-.tran 1n 4.8u
+.tran 1n 4.8u uic
 .meas tran valid1 when v(valid)={vdd/2} rise=1
 .meas tran valid3 when v(valid)={vdd/2} rise=3
 

@@ -23,6 +23,10 @@ Vck2     ck2_src  0  0
 Rck1     ck1_src  ck1 1k
 Rck2     ck2_src  ck2 1k
 
+* sampling reset off
+Vrst     rst_src  0  0
+Rrst     rst_src  rst 1k
+
 Xladder  vrefp vrefn 0 tapp tapn ref_ladder
 
 * ==============================================================================
@@ -30,7 +34,7 @@ Xladder  vrefp vrefn 0 tapp tapn ref_ladder
 * ==============================================================================
 * The p-side summing node has its caps to outp, so it drives inn.
 
-Xota     vdd 0 inp inn outp outn vcm ibias en ck1 ck2 ota
+Xota     vdd 0 inp inn outp outn vcm ibias en ck1 ck2 rst ota
 Xmdac    vdd 0 smpp smpn sump sumn outp outn vrefp vrefn vcm vcmi
 +        smp_e smp_eb smp_l smp_lb t12cmi t12sum t3cmi t3sum b1out b1out_b b2out b2out_b
 +        selp selp_b seln seln_b selcm selcm_b trim6 trim5 trim4 trim3 trim2 trim1 trim0 mdac

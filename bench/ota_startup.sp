@@ -50,7 +50,7 @@ Xck2b    ck2      ck2_b  vdd 0 sg13g2_inv_2
 * Amplifier, parked capacitor array and comparators
 * ==============================================================================
 
-Xota     vdda 0 inp inn outp outn vcm ibias en ck1 ck2 ota
+Xota     vdda 0 inp inn outp outn vcm ibias en ck1 ck2 rst ota
 Xmdac    vdd 0 smpp smpn inn inp outp outn vrefp vrefn vcm vcmi
 +        smp_e smp_eb smp_l smp_lb t12cmi t12sum t3cmi t3sum b1out b1out_b b2out b2out_b
 +        selp selp_b seln seln_b selcm selcm_b trim6 trim5 trim4 trim3 trim2 trim1 trim0 mdac
@@ -64,7 +64,10 @@ Cwoutn   outn     0  8f
 Cwsmpp   smpp     0  5f
 Cwsmpn   smpn     0  5f
 
-* park drives: smp, t12cmi, t3cmi and selcm high, trim code 64
+* park drives: smp, t12cmi, t3cmi and selcm high, trim code 64. The OTA's own
+* sampling reset stays off, so its common-mode feedback starts from the rail
+* unaided, which is harder than in the stage.
+Rrst      0    rst      1k
 Rsmp_e    vdd  smp_e    1k
 Rsmp_l    vdd  smp_l    1k
 Rt12cmi   vdd  t12cmi   1k

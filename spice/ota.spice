@@ -56,7 +56,7 @@ XM17  loadr  mirror vss    vss   sg13_lv_nmos  w=16u  l=1u    ng=2
 * OTA
 * ==============================================================================
 
-.subckt ota vdd vss inp inn outp outn vcm ibias en ck1 ck2
+.subckt ota vdd vss inp inn outp outn vcm ibias en ck1 ck2 rst
 
 * control inverters
 XMI1  en_b   en     vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1    $ static, minimum
@@ -65,6 +65,8 @@ XMI3  ck1_b  ck1    vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1    $ drives t
 XMI4  ck1_b  ck1    vdd    vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1
 XMI5  ck2_b  ck2    vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMI6  ck2_b  ck2    vdd    vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1
+XMI7  rst_b  rst    vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
+XMI8  rst_b  rst    vdd    vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1
 
 * bias input and gate line
 XMB1  ibias  ibias  vdd    vdd   sg13_lv_pmos  w=20u  l=0.5u  ng=2    $ 10 uA at 0.5 uA/um, the pbias unit
@@ -89,7 +91,7 @@ XRB3  pcasdeg vss   vss    rppd  w=0.5u l=30u b=0
 * the common-mode feedback reference.
 XMB9  repp   pbias  vdd    vdd   sg13_lv_pmos  w=20u  l=0.5u  ng=2    $ 1/13 of a load source
 XMB10 nbias  pcas   repp   vdd   sg13_lv_pmos  w=10u  l=0.5u  ng=1
-XMB11 nbias  ncas   repn   vss   sg13_lv_nmos  w=5u   l=0.5u  ng=1
+XMB11 nbias  ncas   repn   vss   sg13_lv_nmos  w=6u   l=0.5u  ng=1    $ puts repn at the fold voltage, CM error within 6 mV
 XMB12 repn   nbias  vss    vss   sg13_lv_nmos  w=20u  l=1u    ng=2    $ 1/21.5 of a fold sink
 
 * power-down clamps
@@ -98,8 +100,6 @@ XMD2  nbias  en_b   vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMD3  cmfb   en_b   vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMD4  ngatep en_b   vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMD5  ngaten en_b   vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
-XMD6  outp   en_b   vss    vss   sg13_lv_nmos  w=1u   l=0.13u ng=1    $ outputs parked at vss
-XMD7  outn   en_b   vss    vss   sg13_lv_nmos  w=1u   l=0.13u ng=1
 XMD8  pcas   en     vdd    vdd   sg13_lv_pmos  w=0.5u l=0.13u ng=1
 XMD9  pgatep en     vdd    vdd   sg13_lv_pmos  w=0.5u l=0.13u ng=1
 XMD10 pgaten en     vdd    vdd   sg13_lv_pmos  w=0.5u l=0.13u ng=1
@@ -150,6 +150,16 @@ XMS9  cmoutn ck2    vcm    vss   sg13_lv_nmos  w=2u   l=0.13u ng=1
 XMS10 cmoutn ck2_b  vcm    vdd   sg13_lv_pmos  w=4u   l=0.13u ng=2
 XMS11 cmswp  ck2    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMS12 cmswn  ck2    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
+
+* sampling reset
+* While rst is high (pre-track, track, idle and parked) the outputs sit at vcm
+* and cmfb at nbias, which charges the sense caps to exactly vcm - nbias and
+* gives both nodes a DC path, so the operating point needs no hint.
+XMR1  outp   rst    vcm    vss   sg13_lv_nmos  w=2u   l=0.13u ng=1    $ outputs shorted too, two in parallel
+XMR2  outp   rst_b  vcm    vdd   sg13_lv_pmos  w=4u   l=0.13u ng=2
+XMR3  outn   rst    vcm    vss   sg13_lv_nmos  w=2u   l=0.13u ng=1
+XMR4  outn   rst_b  vcm    vdd   sg13_lv_pmos  w=4u   l=0.13u ng=2
+XMR5  cmfb   rst    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1    $ 0.25 V node, small for low injection
 
 * ==============================================================================
 * estimated wire loads

@@ -24,7 +24,7 @@ XMD    vdda vssa smpp smpn sump sumn outp outn vrefp vrefn vcm vcmi
 * Amplifier
 * ==============================================================================
 * The p-side summing node carries the caps to outp, so it is the inverting input.
-XOTA   vdda vssa sumn sump outp outn vcm ibias ota_en ck1 ck2 ota
+XOTA   vdda vssa sumn sump outp outn vcm ibias ota_en ck1 ck2 smp_e ota
 
 * ==============================================================================
 * Estimated wire loads
