@@ -51,6 +51,8 @@ Xck2b    ck2      ck2_b  vdd 0 sg13g2_inv_2
 * ==============================================================================
 
 Xota     vdda 0 inp inn outp outn vcm ibias en ck1 ck2 ota
+Xwota    0 outp outn xota.foldp xota.foldn xota.loadp xota.loadn xota.tail
++        xota.ngatep xota.ngaten xota.pgatep xota.pgaten xota.cmfb ota_wires
 Xmdac    vdd 0 smpp smpn inn inp outp outn vrefp vrefn vcm vcmi
 +        smp_e smp_eb smp_l smp_lb t12cmi t12sum t3cmi t3sum b1out b1out_b b2out b2out_b
 +        selp selp_b seln seln_b selcm selcm_b trim6 trim5 trim4 trim3 trim2 trim1 trim0 mdac

@@ -151,19 +151,13 @@ XMS10 cmoutn ck2_b  vcm    vdd   sg13_lv_pmos  w=4u   l=0.13u ng=2
 XMS11 cmswp  ck2    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMS12 cmswn  ck2    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 
-* ==============================================================================
-* estimated wire loads
-* ==============================================================================
-Cwoutp   outp   vss  5f
-Cwoutn   outn   vss  5f
-Cwfoldp  foldp  vss  3f
-Cwfoldn  foldn  vss  3f
-Cwloadp  loadp  vss  3f
-Cwloadn  loadn  vss  3f
-Cwtail   tail   vss  3f
-Cwngp    ngatep vss  2f
-Cwngn    ngaten vss  2f
-Cwpgp    pgatep vss  2f
-Cwpgn    pgaten vss  2f
-Cwcmfb   cmfb   vss  5f
 .ends ota
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+* The benches and the stage place ota_wires beside each OTA. Its loads count
+* only where this schematic is simulated: an extracted OTA leaves this card
+* out, so ota_wire_loads keeps its default of zero from the simulation header.
+
+.param ota_wire_loads = 1

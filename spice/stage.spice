@@ -25,6 +25,8 @@ XMD    vdda vssa smpp smpn sump sumn outp outn vrefp vrefn vcm vcmi
 * ==============================================================================
 * The p-side summing node carries the caps to outp, so it is the inverting input.
 XOTA   vdda vssa sumn sump outp outn vcm ibias ota_en ck1 ck2 ota
+XWOTA  vssa outp outn xota.foldp xota.foldn xota.loadp xota.loadn xota.tail
++      xota.ngatep xota.ngaten xota.pgatep xota.pgaten xota.cmfb ota_wires
 
 * ==============================================================================
 * Estimated wire loads

@@ -1,0 +1,497 @@
+# ------------------------------------------------------------------------------
+# ota.py                   layout of the gain-boosted OTA core
+# ------------------------------------------------------------------------------
+# Run as "$PYTHON_EXE layout/ota.py [OUT.gds]" or "klayout -zz -r layout/ota.py
+# -rd out=OUT.gds", with KLAYOUT_PATH at the kit's klayout folder.
+
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+
+import pya
+
+if not pya.Library.library_by_name("SG13_dev"):
+    sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# ==============================================================================
+# Rules and layers
+# ==============================================================================
+# All lengths in um. Pitches leave the kit's spacings with some margin.
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+LABEL = (30, 25)            # Metal3 text
+
+GRID         = 0.005
+TRACK        = 0.5          # M2 track and M3 trunk pitch
+WIRE         = 0.26         # M2, M3, M4 signal width
+SUPPLY_WIRE  = 1.0
+STRAP        = 0.6          # gate strap pitch
+ISLAND_GAP   = 0.6
+ROW_GAP      = 1.4
+WELL_GAP     = 2.6          # between wells on different nets, and n to p rows
+BLOCK_GAP    = 3.0
+SUPPLIES     = ("vdd", "vss")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ==============================================================================
+# Schematic
+# ==============================================================================
+# Devices, nets and sizes come from the schematic, so the layout follows its
+# sizes. Booster devices are named a1.M5 (XA1's XM5), their inner nets a1.tail.
+
+def number(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", word.lower())
+    scale = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1}
+    return float(match[1]) * scale[match[2]]
+
+
+def read_subckts(path):
+    parts, inside = {}, None
+    text = re.sub(r"\n\+", " ", open(path).read())
+    for line in text.split("\n"):
+        line = re.sub(r"\s\$.*", "", line).strip()
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = parts.setdefault(words[1], (words[2:], []))
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside is not None and words[0][0] in "Xx":
+            plain = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            inside[1].append((words[0][1:], plain[:-1], plain[-1], values))
+    return parts
+
+
+class Device:
+    def __init__(self, name, model, nets, values):
+        self.name, self.model, self.nets = name, model, nets
+        self.w = number(values.get("w", "0")) * 1e6
+        self.l = number(values.get("l", "0")) * 1e6
+        self.ng = int(values.get("ng", "1"))
+
+    @property
+    def kind(self):
+        return {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}[self.model]
+
+
+def flat_devices(path, top="ota"):
+    parts, found = read_subckts(path), {}
+
+    def walk(part, prefix, nets):
+        for name, nodes, model, values in parts[part][1]:
+            mapped = [nets.get(node, prefix + node) for node in nodes]
+            if model in parts:
+                walk(model, prefix + name.lower() + ".", dict(zip(parts[model][0], mapped)))
+            else:
+                found[prefix + name] = Device(prefix + name, model, mapped, values)
+
+    walk(top, "", {port: port for port in parts[top][0]})
+    return parts[top][0], found
+
+
+PORTS, DEVICES = flat_devices(os.path.join(ROOT, "spice", "ota.spice"))
+
+
+def fingers(name, even=False):
+    count = DEVICES[name].ng
+    return count + count % 2 if even else count
+
+
+def finger_width(name, even=False):
+    return round(DEVICES[name].w / fingers(name, even), 2)
+
+
+# ==============================================================================
+# Placement plan
+# ==============================================================================
+# Each block is a column of rows with its trunk channel on the left. A row
+# holds one device type; its fingers share diffusion where the nets allow, and
+# it starts a new island elsewhere. Pairs are interleaved in units of two
+# fingers, mirror-symmetric about the row centre with the halves exchanged.
+
+def chain(*names):
+    return [name for name in names for _ in range(fingers(name))]
+
+
+def mirrored(left, swap):
+    right = [swap.get(name, name) for name in reversed(left)]
+    return left + right
+
+
+def interleave(groups, rows, row):
+    """Units of two fingers for one of several rows. groups holds (A, B) pairs or single devices, each split evenly."""
+    slots, swap = [], {}
+    for order, group in enumerate(groups):
+        pair = group if isinstance(group, tuple) else (group, group)
+        swap.update({pair[0]: pair[1], pair[1]: pair[0]})
+        units = fingers(pair[0], even=True) // 2
+        share = units // rows + (row < units % rows)
+        if isinstance(group, tuple):
+            names = [pair[n % 2] for n in range(share)]
+        else:
+            names = [pair[0]] * (share // 2)
+        slots += [((n + 0.5) / max(len(names), 1), order, name) for n, name in enumerate(names)]
+    left = [name for *_, name in sorted(slots)]
+    return [name for name in mirrored(left, swap) for _ in range(2)]
+
+
+def split_rows(kind, rail, groups, rows, **options):
+    return [Row(kind, rail, interleave(groups, rows, row), **options) for row in range(rows)]
+
+
+class Row:
+    def __init__(self, kind, rail, sequence, well=None, dummies=True, even=True):
+        self.kind, self.rail, self.sequence = kind, rail, sequence
+        self.well = well or (rail if kind == "pmos" else None)
+        self.dummies, self.even = dummies, even
+
+
+def plan():
+    core = [
+        Row("pmos", "vdd", chain("M1")),
+        *split_rows("pmos", "tail", [("M2", "M3")], 2, well="tail"),
+        *split_rows("nmos", "vss", [("M4", "M5"), ("M6", "M7")], 3),
+        Row("nmos", "vss", interleave([("M8", "M9")], 1, 0)),
+        Row("pmos", "vdd", interleave([("M10", "M11")], 1, 0)),
+        Row("pmos", "vdd", interleave([("M12", "M13")], 1, 0)),
+    ]
+    boost_n = [
+        Row("nmos", "vss", interleave([("a1.M5", "a1.M6"), "a1.M7"], 1, 0)),
+        Row("nmos", "vss", ["a1.M8", "a1.M10", "a1.M9"], even=False),
+        Row("pmos", "vdd", ["a1.M11", "a1.M13", "a1.M12"], even=False),
+        Row("pmos", "vdd", chain("a1.M14", "a1.M15", "a1.M16"), even=False),
+        Row("pmos", "vdd", chain("a1.M1")),
+        Row("pmos", "a1.tail", interleave([("a1.M2", "a1.M3"), "a1.M4"], 1, 0)),
+        Row("rppd", "vss", ["RS1", "RS2"]),
+    ]
+    boost_p = [
+        Row("nmos", "vss", chain("a2.M1")),
+        Row("nmos", "vss", chain("a2.M2", "a2.M5")[:3] + ["a2.M3", "a2.M4", "a2.M5"], even=False),
+        Row("nmos", "vss", chain("a2.M15", "a2.M16", "a2.M17"), even=False),
+        Row("nmos", "vss", ["a2.M12", "a2.M14", "a2.M13"], even=False),
+        Row("pmos", "vdd", ["a2.M9", "a2.M11", "a2.M10"], even=False),
+        Row("pmos", "vdd", interleave([("a2.M6", "a2.M7"), "a2.M8"], 1, 0)),
+        Row("rppd", "vss", ["RS3", "RS4"]),
+    ]
+    bias = [
+        Row("nmos", "vss", chain("MB12", "MB11", "MB6", "MB8"), even=False),
+        Row("nmos", "vss", ["MI1", "MI3", "MI5", "MD1", "MD2", "MD3", "MD4", "MD5", "MD6", "MD7", "MB2"], even=False),
+        Row("nmos", "vss", ["MS1", "MS7", "MS9", "MS3", "MS11", "MS5", "MS6", "MS12"], even=False),
+        Row("rppd", "vss", ["RB1", "RB3", "RB2"]),
+        Row("pmos", "vdd", ["MI2", "MI4", "MI6", "MD8", "MD9", "MD10", "MB4", "MB3"], even=False),
+        Row("pmos", "vdd", chain("MS2", "MS8", "MS10", "MS4"), even=False),
+        Row("pmos", "vdd", chain("MB1", "MB5", "MB9", "MB10", "MB7"), even=False),
+    ]
+    return [("boost_n", boost_n), ("bias", bias), ("core", core), ("boost_p", boost_p)]
+
+
+# CMFB capacitors in a row, mirror-symmetric: switched, sense, sense, switched
+CAPACITORS = ["C3", "C1", "C2", "C4"]
+CAP_PITCH  = 9.0
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ota")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+pcells = {}
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def place(cell, kind, x, y, **values):
+    key = (kind, *sorted(values.items()))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", {name: str(value) for name, value in values.items()})
+    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def via(cell, lower, x, y, across=1):
+    """A via from this metal to the next at (x, y) with its landing pads; across cuts side by side in x."""
+    cut, upper = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4"), "m4": ("via4", "m5")}[lower]
+    x, y, half = snap(x), snap(y), (across - 1) * 0.45 / 2
+    for n in range(across):
+        cx = x - half + n * 0.45
+        box(cell, cut, cx - 0.095, y - 0.095, cx + 0.095, y + 0.095)
+    for metal in (lower, upper):
+        box(cell, metal, x - half - 0.15, y - 0.145, x + half + 0.15, y + 0.145)
+
+
+def tap(cell, x1, x2, y, kind):
+    """A substrate or well tie strip centred on y, with Metal1 and Metal2 over it."""
+    for layer in ("activ", "m1", "m2"):
+        box(cell, layer, x1, y - 0.18, x2, y + 0.18)
+    count = int((x2 - x1 - 0.3) / 0.5) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.25
+    for n in range(count):
+        cx = start + n * 0.5
+        box(cell, "cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
+        if n % 2 == 0:
+            box(cell, "via1", cx - 0.095, y - 0.095, cx + 0.095, y + 0.095)
+    if kind == "ptap":
+        box(cell, "psd", x1 - 0.18, y - 0.36, x2 + 0.18, y + 0.36)
+
+
+# ==============================================================================
+# Rows
+# ==============================================================================
+# A row has its devices from y = 0 up, the Metal2 tracks of its diffusion nets
+# below them and the tie strip below those; gate straps (Metal1 under Metal2)
+# lie above the devices, and a resistor row has tracks above instead. Every
+# track and strap runs left into the channel, where it meets its net's trunk.
+
+class Finger:
+    def __init__(self, name, width, length, gate, left, right, x):
+        self.name, self.width, self.length, self.gate, self.left, self.right, self.x = name, width, length, gate, left, right, x
+
+
+def arrange(row):
+    """Fingers with their x and the nets on either side. A dummy at each end copies its neighbour."""
+    placed, previous = [], None
+    items = [None, *row.sequence, None] if row.dummies else list(row.sequence)
+    for at, name in enumerate(items):
+        other = name or (items[1] if at == 0 else items[-2])
+        width, length = finger_width(other, row.even), DEVICES[other].l
+        drain, gate, source = DEVICES[name].nets[:3] if name else (row.rail,) * 3
+        if previous and previous.width == width and previous.right in (drain, source):
+            x, left = previous.x + previous.length + 0.38, previous.right
+            right = drain if left == source else source
+        else:
+            x = previous.x + previous.length + 0.68 + ISLAND_GAP if previous else 0.0
+            left, right = drain, source
+        previous = Finger(name, width, length, gate, left, right, x)
+        placed.append(previous)
+    return placed
+
+
+def arrange_resistors(row):
+    placed = []
+    items = [None, *row.sequence, None] if row.dummies else list(row.sequence)
+    for at, name in enumerate(items):
+        device = DEVICES[name or (items[1] if at == 0 else items[-2])]
+        low, high = (device.nets[0], device.nets[1]) if name else (row.rail, row.rail)
+        if high == row.rail:
+            low, high = high, low
+        placed.append(Finger(name, device.w, device.l, None, low, high, at * 2.0))
+    return placed
+
+
+class RowLayout:
+    def __init__(self, row, name):
+        self.row, self.name = row, name
+        self.resistors = row.kind == "rppd"
+        self.fingers = arrange_resistors(row) if self.resistors else arrange(row)
+        self.columns = {}
+        for finger in self.fingers:
+            if self.resistors:
+                self.columns[finger.x + 0.25, "low"] = finger.left
+                self.columns[finger.x + 0.25, "high"] = finger.right
+            else:
+                self.columns.setdefault((finger.x + 0.15, "low"), finger.left)
+                self.columns.setdefault((finger.x + finger.length + 0.53, "low"), finger.right)
+        rail = row.rail
+        lower = [net for (x, side), net in self.columns.items() if side == "low" and net != rail]
+        upper = [net for (x, side), net in self.columns.items() if side == "high"]
+        self.gates = [] if self.resistors else list(dict.fromkeys(finger.gate for finger in self.fingers))
+        self.height = max(finger.length if self.resistors else finger.width for finger in self.fingers)
+        low_pad, high_pad = (-0.43, self.height + 0.43) if self.resistors else (0.0, self.height)
+        self.track_y = {net: low_pad - 0.65 - TRACK * n for n, net in enumerate(dict.fromkeys(lower))}
+        self.tap_y = low_pad - 0.65 - TRACK * len(self.track_y) - 0.1
+        self.upper_y = {net: high_pad + 0.65 + TRACK * n for n, net in enumerate(dict.fromkeys(upper))}
+        self.strap_y = {net: self.height + 0.5 + STRAP * n for n, net in enumerate(self.gates)}
+        self.left = min(finger.x for finger in self.fingers) - 0.3
+        self.right = max(finger.x + (0.5 if self.resistors else finger.length + 0.68) for finger in self.fingers) + 0.3
+        self.bottom = self.tap_y - 0.6
+        self.top = max([*self.strap_y.values(), *self.upper_y.values(), high_pad + 0.3]) + 0.45
+        self.tie = row.well if row.kind == "pmos" else rail
+        self.ends = []
+
+    def draw(self):
+        cell, row = layout.create_cell(self.name), self.row
+        for finger in self.fingers:
+            if self.resistors:
+                place(cell, "rppd", finger.x, 0, w=f"{finger.width:g}u", l=f"{finger.length:g}u", b="0")
+            else:
+                place(cell, row.kind, finger.x, 0, w=f"{finger.width:g}u", l=f"{finger.length:g}u", ng="1")
+
+        # diffusion and resistor ends to their tracks, or down to the tie strip
+        for (x, side), net in self.columns.items():
+            if side == "high":
+                end = self.upper_y[net]
+                box(cell, "m1", x - 0.105, self.height + 0.13, x + 0.105, end + 0.145)
+            else:
+                start = -0.43 if self.resistors else 0.0
+                end = self.tap_y if net == row.rail else self.track_y[net]
+                box(cell, "m1", x - 0.08, start, x + 0.08, end)
+                if net == row.rail:
+                    continue
+                box(cell, "m1", x - 0.105, end - 0.145, x + 0.105, end + 0.145)
+            via(cell, "m1", x, end)
+
+        # gates to their straps
+        for finger in [] if self.resistors else self.fingers:
+            y, centre = self.strap_y[finger.gate], finger.x + 0.34 + finger.length / 2
+            half = max(finger.length, 0.3) / 2
+            box(cell, "poly", centre - finger.length / 2, finger.width, centre + finger.length / 2, y)
+            box(cell, "poly", centre - half, y - 0.15, centre + half, y + 0.15)
+            box(cell, "cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        for net, y in self.strap_y.items():
+            xs = [finger.x + 0.34 + finger.length / 2 for finger in self.fingers if finger.gate == net]
+            box(cell, "m1", min(xs) - 0.2, y - 0.13, max(xs) + 0.2, y + 0.13)
+            steps = max(1, round((max(xs) - min(xs)) / 2.0))
+            for n in range(steps + 1):
+                via(cell, "m1", min(xs) + n * (max(xs) - min(xs)) / steps, y)
+            self.ends.append((net, y, max(xs) + 0.2, WIRE))
+
+        # tracks, tie strip and well
+        for net, y in {**self.track_y, **self.upper_y}.items():
+            xs = [x for (x, side), one in self.columns.items() if one == net]
+            self.ends.append((net, y, max(xs) + 0.15, WIRE))
+        tap(cell, self.left, self.right, self.tap_y, "ntap" if row.kind == "pmos" else "ptap")
+        self.ends.append((self.tie, self.tap_y, self.right, 0.36))
+        if row.kind == "pmos":
+            box(cell, "nwell", self.left - 0.4, self.tap_y - 0.6, self.right + 0.4, self.height + 0.45)
+            box(cell, "psd", self.left + 0.12, -0.3, self.right - 0.12, self.height + 0.3)
+        return cell
+
+
+# ==============================================================================
+# Blocks, trunks and the global band
+# ==============================================================================
+# Each block is a column of rows with Metal3 trunks on its left, one for each
+# net. Nets that leave a block run on Metal4 lines in a band below all blocks,
+# one line for each net; the capacitors sit below that band.
+
+class Trunk:
+    def __init__(self, net, x, width):
+        self.net, self.x, self.width, self.ys = net, x, width, []
+
+
+def wire_width(net):
+    return SUPPLY_WIRE if net in SUPPLIES else WIRE
+
+
+def draw_block(name, rows, x0):
+    prepared = [RowLayout(row, f"{name}_row{n}") for n, row in enumerate(rows)]
+    nets = []
+    for one in prepared:
+        nets += [net for net in [*one.track_y, *one.upper_y, *one.gates, one.tie] if net not in nets]
+    trunks, x = {}, x0
+    for net in sorted(nets, key=lambda net: net not in SUPPLIES):
+        trunks[net] = Trunk(net, x + wire_width(net) / 2, wire_width(net))
+        x += wire_width(net) + (0.5 if net in SUPPLIES else TRACK - WIRE)
+    row_x = x + 1.0 - min(one.left for one in prepared) - 0.4
+    y, previous = 0.0, None
+    for one in prepared:
+        if previous:
+            different = previous.row.kind != one.row.kind and "rppd" not in (previous.row.kind, one.row.kind)
+            y += WELL_GAP if different or previous.row.well != one.row.well else ROW_GAP
+        base = y - one.bottom
+        cell = one.draw()
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(row_x), snap(base))))
+        for net, end_y, end_x, width in one.ends:
+            trunk = trunks[net]
+            at = base + end_y
+            box(top, "m2", trunk.x - trunk.width / 2, at - width / 2, row_x + end_x, at + width / 2)
+            via(top, "m2", trunk.x, at, across=2 if net in SUPPLIES else 1)
+            trunk.ys.append(at)
+        y, previous = base + one.top, one
+    right = row_x + max(one.right for one in prepared) + 0.4
+    return trunks, right, y
+
+
+def draw_capacitor(name, x, y):
+    """A cmim with stubs up from its bottom plate (Metal5) and its top plate (TopMetal1 down to Metal5)."""
+    device = DEVICES[name]
+    side = device.w
+    place(top, "cmim", x, y, w=f"{side:g}u", l=f"{device.l:g}u")
+    top_net, bottom_net = device.nets[:2]
+    plate_top = y + device.l + 0.6
+    box(top, "tm1", x + side / 2 - 1.0, y + device.l - 1.5, x + side / 2 + 1.0, plate_top + 3.4)
+    landing = plate_top + 2.2
+    box(top, "topvia1", x + side / 2 - 0.21, landing - 0.21, x + side / 2 + 0.21, landing + 0.21)
+    box(top, "m5", x + side / 2 - 0.6, landing - 0.6, x + side / 2 + 0.6, landing + 0.6)
+    return [(bottom_net, x - 0.1, plate_top, "plate"), (top_net, x + side / 2, landing, "landing")]
+
+
+def build():
+    trunks, x = {}, 0.0
+    tops = []
+    for name, rows in plan():
+        found, x, height = draw_block(name, rows, x)
+        tops.append(height)
+        for net, trunk in found.items():
+            trunks.setdefault(net, []).append(trunk)
+        x += BLOCK_GAP
+
+    # capacitors under the core, then the band between them and the blocks
+    core_left = min(trunk.x for trunk in trunks["outp"]) - 2.0
+    stubs = []
+    cap_top = -3.0 - SUPPLY_WIRE * 2 - TRACK * 40  # moved below the band once its depth is known
+    lines = [net for net in trunks if len(trunks[net]) > 1]
+    lines += [net for name in CAPACITORS for net in DEVICES[name].nets[:2] if net not in lines]
+    lines.sort(key=lambda net: net not in SUPPLIES)
+    line_y, y = {}, -1.5
+    for net in lines:
+        y -= wire_width(net) / 2
+        line_y[net] = y
+        y -= wire_width(net) / 2 + (0.6 if net in SUPPLIES else TRACK - WIRE)
+    cap_y = y - 6.0 - max(DEVICES[name].l for name in CAPACITORS)
+    for n, name in enumerate(CAPACITORS):
+        stubs += draw_capacitor(name, core_left + n * CAP_PITCH, cap_y)
+
+    for net, x_stub, y_stub, kind in stubs:
+        width = 1.0
+        box(top, "m5", x_stub - width / 2, y_stub - (0.3 if kind == "plate" else 0.6), x_stub + width / 2, line_y[net] + 0.3)
+        via(top, "m4", x_stub, line_y[net])
+    for net in lines:
+        xs = [trunk.x for trunk in trunks.get(net, [])] + [x_stub for one, x_stub, *_ in stubs if one == net]
+        width = wire_width(net)
+        box(top, "m4", min(xs) - 0.3, line_y[net] - width / 2, max(xs) + 0.3, line_y[net] + width / 2)
+        for trunk in trunks.get(net, []):
+            via(top, "m3", trunk.x, line_y[net], across=2 if net in SUPPLIES else 1)
+            trunk.ys.append(line_y[net])
+
+    for net, found in trunks.items():
+        for trunk in found:
+            box(top, "m3", trunk.x - trunk.width / 2, min(trunk.ys) - 0.3, trunk.x + trunk.width / 2, max(trunk.ys) + 0.3)
+
+    # port labels on the first trunk of each port
+    for port in PORTS:
+        trunk = trunks[port][0]
+        middle = (min(trunk.ys) + max(trunk.ys)) / 2
+        top.shapes(layout.layer(*LABEL)).insert(pya.DText(port, pya.DTrans(snap(trunk.x), snap(middle))))
+
+
+def main():
+    build()
+    target = globals().get("out") or (sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "ota.gds"))
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    layout.write(target)
+    extent = top.dbbox()
+    print(f"wrote {target}: {extent.width():.1f} x {extent.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
