@@ -32,10 +32,10 @@ LAYERS = {
 LABEL = (30, 25)            # Metal3 text
 
 GRID         = 0.005
-TRACK        = 0.5          # M2 track and M3 trunk pitch
+TRACK        = 0.8          # M2 track, M3 trunk and M4 line pitch
 WIRE         = 0.26         # M2, M3, M4 signal width
 SUPPLY_WIRE  = 1.0
-STRAP        = 0.6          # gate strap pitch
+STRAP        = 0.8          # gate strap pitch
 ISLAND_GAP   = 0.6
 ROW_GAP      = 1.4
 WELL_GAP     = 2.6          # between wells on different nets, and n to p rows
@@ -45,6 +45,27 @@ SUPPLIES     = ("vdd", "vss")
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def complement(net):
+    """The other half's net (outp and outn), or None."""
+    swapped = re.sub(r"p$", "n", net) if net.endswith("p") else re.sub(r"n$", "p", net)
+    return swapped if swapped != net and swapped in NETS else None
+
+
+def right_side(net):
+    """n-half nets take the channel on the right of a block, so that both halves are routed as mirror images."""
+    return net.endswith("n") and complement(net) is not None
+
+
+def spaced(nets, first, step):
+    """Positions from first on in steps, with one step more between the two halves' nets."""
+    found, at, previous = {}, first, None
+    for net in sorted(dict.fromkeys(nets), key=right_side):
+        if previous is not None:
+            at += step * (2 if complement(net) == previous else 1)
+        found[net], previous = at, net
+    return found
 
 
 # ==============================================================================
@@ -106,6 +127,7 @@ def flat_devices(path, top="ota"):
 
 
 PORTS, DEVICES = flat_devices(os.path.join(ROOT, "spice", "ota.spice"))
+NETS = {net for device in DEVICES.values() for net in device.nets}
 
 
 def fingers(name, even=False):
@@ -316,10 +338,10 @@ class RowLayout:
         self.gates = [] if self.resistors else list(dict.fromkeys(finger.gate for finger in self.fingers))
         self.height = max(finger.length if self.resistors else finger.width for finger in self.fingers)
         low_pad, high_pad = (-0.43, self.height + 0.43) if self.resistors else (0.0, self.height)
-        self.track_y = {net: low_pad - 0.65 - TRACK * n for n, net in enumerate(dict.fromkeys(lower))}
-        self.tap_y = low_pad - 0.65 - TRACK * len(self.track_y) - 0.1
-        self.upper_y = {net: high_pad + 0.65 + TRACK * n for n, net in enumerate(dict.fromkeys(upper))}
-        self.strap_y = {net: self.height + 0.5 + STRAP * n for n, net in enumerate(self.gates)}
+        self.track_y = spaced(lower, low_pad - 0.65, -TRACK)
+        self.tap_y = min([low_pad - 0.65 + TRACK, *self.track_y.values()]) - 0.7
+        self.upper_y = spaced(upper, high_pad + 0.65, TRACK)
+        self.strap_y = spaced(self.gates, self.height + 0.5, STRAP)
         self.left = min(finger.x for finger in self.fingers) - 0.3
         self.right = max(finger.x + (0.5 if self.resistors else finger.length + 0.68) for finger in self.fingers) + 0.3
         self.bottom = self.tap_y - 0.6
@@ -362,14 +384,14 @@ class RowLayout:
             steps = max(1, round((max(xs) - min(xs)) / 2.0))
             for n in range(steps + 1):
                 via(cell, "m1", min(xs) + n * (max(xs) - min(xs)) / steps, y)
-            self.ends.append((net, y, max(xs) + 0.2, WIRE))
+            self.ends.append((net, y, min(xs) - 0.2, max(xs) + 0.2, WIRE))
 
         # tracks, tie strip and well
         for net, y in {**self.track_y, **self.upper_y}.items():
             xs = [x for (x, side), one in self.columns.items() if one == net]
-            self.ends.append((net, y, max(xs) + 0.15, WIRE))
+            self.ends.append((net, y, min(xs) - 0.15, max(xs) + 0.15, WIRE))
         tap(cell, self.left, self.right, self.tap_y, "ntap" if row.kind == "pmos" else "ptap")
-        self.ends.append((self.tie, self.tap_y, self.right, 0.36))
+        self.ends.append((self.tie, self.tap_y, self.left, self.right, 0.36))
         if row.kind == "pmos":
             box(cell, "nwell", self.left - 0.4, self.tap_y - 0.6, self.right + 0.4, self.height + 0.45)
             box(cell, "psd", self.left + 0.12, -0.3, self.right - 0.12, self.height + 0.3)
@@ -397,28 +419,37 @@ def draw_block(name, rows, x0):
     nets = []
     for one in prepared:
         nets += [net for net in [*one.track_y, *one.upper_y, *one.gates, one.tie] if net not in nets]
+    left = [net for net in nets if not right_side(net)]
+    right = [net for net in nets if right_side(net)]
     trunks, x = {}, x0
-    for net in sorted(nets, key=lambda net: net not in SUPPLIES):
+    for net in sorted(left, key=lambda net: net not in SUPPLIES):
         trunks[net] = Trunk(net, x + wire_width(net) / 2, wire_width(net))
-        x += wire_width(net) + (0.5 if net in SUPPLIES else TRACK - WIRE)
-    row_x = x + 1.0 - min(one.left for one in prepared) - 0.4
+        x += wire_width(net) + (0.6 if net in SUPPLIES else TRACK - WIRE)
+    widest = max(one.right - one.left for one in prepared)
+    axis = x + 1.0 + widest / 2
+    x = axis + widest / 2 + 1.0
+    for net in reversed(right):
+        trunks[net] = Trunk(net, x + WIRE / 2, WIRE)
+        x += TRACK
+
     y, previous = 0.0, None
     for one in prepared:
         if previous:
             different = previous.row.kind != one.row.kind and "rppd" not in (previous.row.kind, one.row.kind)
             y += WELL_GAP if different or previous.row.well != one.row.well else ROW_GAP
-        base = y - one.bottom
+        base, row_x = y - one.bottom, axis - (one.left + one.right) / 2
         cell = one.draw()
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(row_x), snap(base))))
-        for net, end_y, end_x, width in one.ends:
-            trunk = trunks[net]
-            at = base + end_y
-            box(top, "m2", trunk.x - trunk.width / 2, at - width / 2, row_x + end_x, at + width / 2)
+        for net, end_y, low, high, width in one.ends:
+            trunk, at = trunks[net], base + end_y
+            if trunk.x < axis:
+                box(top, "m2", trunk.x - trunk.width / 2, at - width / 2, row_x + high, at + width / 2)
+            else:
+                box(top, "m2", row_x + low, at - width / 2, trunk.x + trunk.width / 2, at + width / 2)
             via(top, "m2", trunk.x, at, across=2 if net in SUPPLIES else 1)
             trunk.ys.append(at)
         y, previous = base + one.top, one
-    right = row_x + max(one.right for one in prepared) + 0.4
-    return trunks, right, y
+    return trunks, x, axis
 
 
 def draw_capacitor(name, x, y):
@@ -436,27 +467,22 @@ def draw_capacitor(name, x, y):
 
 
 def build():
-    trunks, x = {}, 0.0
-    tops = []
+    trunks, x, axes = {}, 0.0, {}
     for name, rows in plan():
-        found, x, height = draw_block(name, rows, x)
-        tops.append(height)
+        found, x, axes[name] = draw_block(name, rows, x)
         for net, trunk in found.items():
             trunks.setdefault(net, []).append(trunk)
         x += BLOCK_GAP
 
     # capacitors under the core, then the band between them and the blocks
-    core_left = min(trunk.x for trunk in trunks["outp"]) - 2.0
+    core_left = axes["core"] - (len(CAPACITORS) - 1) / 2 * CAP_PITCH - DEVICES[CAPACITORS[0]].w / 2
     stubs = []
-    cap_top = -3.0 - SUPPLY_WIRE * 2 - TRACK * 40  # moved below the band once its depth is known
     lines = [net for net in trunks if len(trunks[net]) > 1]
     lines += [net for name in CAPACITORS for net in DEVICES[name].nets[:2] if net not in lines]
-    lines.sort(key=lambda net: net not in SUPPLIES)
-    line_y, y = {}, -1.5
-    for net in lines:
-        y -= wire_width(net) / 2
-        line_y[net] = y
-        y -= wire_width(net) / 2 + (0.6 if net in SUPPLIES else TRACK - WIRE)
+    supplies = [net for net in lines if net in SUPPLIES]
+    line_y = {net: -1.5 - SUPPLY_WIRE / 2 - n * (SUPPLY_WIRE + 0.6) for n, net in enumerate(supplies)}
+    line_y |= spaced([net for net in lines if net not in SUPPLIES], -1.5 - len(supplies) * (SUPPLY_WIRE + 0.6) - WIRE / 2, -TRACK)
+    y = min(line_y.values()) - 1.0
     cap_y = y - 6.0 - max(DEVICES[name].l for name in CAPACITORS)
     for n, name in enumerate(CAPACITORS):
         stubs += draw_capacitor(name, core_left + n * CAP_PITCH, cap_y)
