@@ -8,13 +8,14 @@ CONFIG  := signoff/poicyc.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test demo rtl rtl-test pytest signoff pending sim boot-stress first-conversion phase-gen tools clean
+.PHONY: all test demo rtl rtl-test pytest signoff signoff-ota pending sim boot-stress first-conversion phase-gen tools clean
 
 all: rtl
 
 rtl: build/rtl/poicyc_sequencer.vvp
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # ==============================================================================
 # Tools
@@ -28,6 +29,7 @@ tools:
 	@test -f /usr/local/lib/ngspice/ivlng.so || test -f /usr/lib/ngspice/ivlng.so || \
 	  { echo "error: ngspice's ivlng.so (d_cosim for Icarus) is missing" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db, klayout.lay" 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 
 # ==============================================================================
 # Tests
@@ -35,11 +37,15 @@ tools:
 pytest:
 	cd python && $(PYTHON) -m pytest -q
 
-test: tools rtl rtl-test pytest signoff pending
+test: tools rtl rtl-test pytest signoff signoff-ota pending
 
-signoff: tools rtl
+signoff: tools rtl layout
 	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "error: sign-off failed" >&2; exit 1; }
+
+signoff-ota: tools layout
+	@set -o pipefail; signoff run signoff/ota.toml -j $(JOBS) | tee build/signoff-ota.log; \
+	  tail -n 1 build/signoff-ota.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "error: OTA sign-off failed" >&2; exit 1; }
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

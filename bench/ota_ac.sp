@@ -6,6 +6,13 @@ OTA gain, unity-gain frequency and noise at output common mode
 * its working load (C1 and C2 bottoms, C3 as feedback, both comparators). The
 * gain is the open-loop differential gain between the OTA's own pins.
 
+* The load blocks come in as schematics where they are no cells of the
+* configuration, as when the drawn OTA is judged alone.
+.include ../spice/mdac.spice
+.include ../spice/trim.spice
+.include ../spice/comparator.spice
+.include ../spice/ref_ladder.spice
+
 * ==============================================================================
 * Supplies, references and bias
 * ==============================================================================
