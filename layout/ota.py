@@ -223,6 +223,24 @@ def plan():
     return [("boost_n", boost_n), ("bias", bias), ("core", core), ("boost_p", boost_p)]
 
 
+def check_plan(blocks):
+    """Every device of the schematic is placed, with as many fingers as its width is split into."""
+    placed, wrong = {}, []
+    for _, rows in blocks:
+        for row in rows:
+            for name in row.sequence:
+                if name not in DEVICES:
+                    sys.exit(f"layout/ota.py: the plan places {name}, which spice/ota.spice does not hold")
+                placed.setdefault(name, [0, row.even if row.kind != "rppd" else False])[0] += 1
+    for name, device in DEVICES.items():
+        count, even = placed.get(name, [0, False])
+        wanted = 1 if device.kind == "rppd" else fingers(name, even)
+        if device.kind != "cmim" and count != wanted:
+            wrong.append(f"{name} ({count} of {wanted} fingers)")
+    if wrong:
+        sys.exit("layout/ota.py: update the plan for " + ", ".join(wrong))
+
+
 # CMFB capacitors in a row, mirror-symmetric: switched, sense, sense, switched
 CAPACITORS = ["C3", "C1", "C2", "C4"]
 CAP_PITCH  = 9.0
@@ -242,11 +260,15 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
-def place(cell, kind, x, y, **values):
+def pcell(kind, **values):
     key = (kind, *sorted(values.items()))
     if key not in pcells:
         pcells[key] = layout.create_cell(kind, "SG13_dev", {name: str(value) for name, value in values.items()})
-    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+    return pcells[key]
+
+
+def place(cell, kind, x, y, **values):
+    cell.insert(pya.DCellInstArray(pcell(kind, **values).cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
 def via(cell, lower, x, y, across=1):
@@ -284,8 +306,35 @@ def tap(cell, x1, x2, y, kind):
 # track and strap runs left into the channel, where it meets its net's trunk.
 
 class Finger:
-    def __init__(self, name, width, length, gate, left, right, x):
+    def __init__(self, name, width, length, gate, left, right, x, outline=None):
         self.name, self.width, self.length, self.gate, self.left, self.right, self.x = name, width, length, gate, left, right, x
+        self.outline = outline
+
+
+class Outline:
+    """Where a one-finger PCell has its gate, its two contact columns and the edges of its diffusion."""
+
+    def __init__(self, kind, width, length):
+        cell = pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng="1")
+
+        def region(layer):
+            return pya.Region(cell.begin_shapes_rec(index[layer]))
+
+        gate = (region("poly") & region("activ")).bbox().to_dtype(layout.dbu)
+        columns = sorted(shape.bbox().center().x * layout.dbu for shape in region("cont").each())
+        activ = region("activ").bbox().to_dtype(layout.dbu)
+        self.gate_left, self.gate_right = gate.left, gate.right
+        self.left_column, self.right_column = columns[0], columns[-1]
+        self.right, self.top = activ.right, activ.top
+
+
+outlines = {}
+
+
+def outline(kind, width, length):
+    if (kind, width, length) not in outlines:
+        outlines[kind, width, length] = Outline(kind, width, length)
+    return outlines[kind, width, length]
 
 
 def arrange(row):
@@ -296,13 +345,15 @@ def arrange(row):
         other = name or (items[1] if at == 0 else items[-2])
         width, length = finger_width(other, row.even), DEVICES[other].l
         drain, gate, source = DEVICES[name].nets[:3] if name else (row.rail,) * 3
-        if previous and previous.width == width and previous.right in (drain, source):
-            x, left = previous.x + previous.length + 0.38, previous.right
+        shape = outline(row.kind, width, length)
+        # fingers under 0.3 um have wider diffusion ends, which can't be shared
+        if previous and previous.width == width >= 0.3 and previous.right in (drain, source):
+            x, left = previous.x + previous.outline.right_column - shape.left_column, previous.right
             right = drain if left == source else source
         else:
-            x = previous.x + previous.length + 0.68 + ISLAND_GAP if previous else 0.0
+            x = previous.x + previous.outline.right + ISLAND_GAP if previous else 0.0
             left, right = drain, source
-        previous = Finger(name, width, length, gate, left, right, x)
+        previous = Finger(name, width, length, gate, left, right, x, shape)
         placed.append(previous)
     return placed
 
@@ -330,22 +381,25 @@ class RowLayout:
                 self.columns[finger.x + 0.25, "low"] = finger.left
                 self.columns[finger.x + 0.25, "high"] = finger.right
             else:
-                self.columns.setdefault((finger.x + 0.15, "low"), finger.left)
-                self.columns.setdefault((finger.x + finger.length + 0.53, "low"), finger.right)
+                self.columns.setdefault((finger.x + finger.outline.left_column, "low"), finger.left)
+                self.columns.setdefault((finger.x + finger.outline.right_column, "low"), finger.right)
         rail = row.rail
         lower = [net for (x, side), net in self.columns.items() if side == "low" and net != rail]
         upper = [net for (x, side), net in self.columns.items() if side == "high"]
         self.gates = [] if self.resistors else list(dict.fromkeys(finger.gate for finger in self.fingers))
-        self.height = max(finger.length if self.resistors else finger.width for finger in self.fingers)
+        self.height = max(finger.length if self.resistors else finger.outline.top for finger in self.fingers)
         low_pad, high_pad = (-0.43, self.height + 0.43) if self.resistors else (0.0, self.height)
         self.track_y = spaced(lower, low_pad - 0.65, -TRACK)
         self.tap_y = min([low_pad - 0.65 + TRACK, *self.track_y.values()]) - 0.7
         self.upper_y = spaced(upper, high_pad + 0.65, TRACK)
         self.strap_y = spaced(self.gates, self.height + 0.5, STRAP)
         self.left = min(finger.x for finger in self.fingers) - 0.3
-        self.right = max(finger.x + (0.5 if self.resistors else finger.length + 0.68) for finger in self.fingers) + 0.3
+        self.right = max(finger.x + (0.5 if self.resistors else finger.outline.right) for finger in self.fingers) + 0.3
         self.bottom = self.tap_y - 0.6
         self.top = max([*self.strap_y.values(), *self.upper_y.values(), high_pad + 0.3]) + 0.45
+        # tall rows get a second tie above their straps, for the latch-up distance of 20 um
+        self.top_tie = self.top + 0.45 if not self.resistors and self.height - self.tap_y > 18 else None
+        self.top += 1.05 if self.top_tie else 0
         self.tie = row.well if row.kind == "pmos" else rail
         self.ends = []
 
@@ -363,7 +417,7 @@ class RowLayout:
                 end = self.upper_y[net]
                 box(cell, "m1", x - 0.105, self.height + 0.13, x + 0.105, end + 0.145)
             else:
-                start = -0.43 if self.resistors else 0.0
+                start = -0.43 if self.resistors else 0.1
                 end = self.tap_y if net == row.rail else self.track_y[net]
                 box(cell, "m1", x - 0.08, start, x + 0.08, end)
                 if net == row.rail:
@@ -373,13 +427,13 @@ class RowLayout:
 
         # gates to their straps
         for finger in [] if self.resistors else self.fingers:
-            y, centre = self.strap_y[finger.gate], finger.x + 0.34 + finger.length / 2
+            y, centre = self.strap_y[finger.gate], finger.x + (finger.outline.gate_left + finger.outline.gate_right) / 2
             half = max(finger.length, 0.3) / 2
-            box(cell, "poly", centre - finger.length / 2, finger.width, centre + finger.length / 2, y)
+            box(cell, "poly", centre - finger.length / 2, finger.outline.top, centre + finger.length / 2, y)
             box(cell, "poly", centre - half, y - 0.15, centre + half, y + 0.15)
             box(cell, "cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
         for net, y in self.strap_y.items():
-            xs = [finger.x + 0.34 + finger.length / 2 for finger in self.fingers if finger.gate == net]
+            xs = [finger.x + (finger.outline.gate_left + finger.outline.gate_right) / 2 for finger in self.fingers if finger.gate == net]
             box(cell, "m1", min(xs) - 0.2, y - 0.13, max(xs) + 0.2, y + 0.13)
             steps = max(1, round((max(xs) - min(xs)) / 2.0))
             for n in range(steps + 1):
@@ -390,10 +444,11 @@ class RowLayout:
         for net, y in {**self.track_y, **self.upper_y}.items():
             xs = [x for (x, side), one in self.columns.items() if one == net]
             self.ends.append((net, y, min(xs) - 0.15, max(xs) + 0.15, WIRE))
-        tap(cell, self.left, self.right, self.tap_y, "ntap" if row.kind == "pmos" else "ptap")
-        self.ends.append((self.tie, self.tap_y, self.left, self.right, 0.36))
+        for y in filter(None, (self.tap_y, self.top_tie)):
+            tap(cell, self.left, self.right, y, "ntap" if row.kind == "pmos" else "ptap")
+            self.ends.append((self.tie, y, self.left, self.right, 0.36))
         if row.kind == "pmos":
-            box(cell, "nwell", self.left - 0.4, self.tap_y - 0.6, self.right + 0.4, self.height + 0.45)
+            box(cell, "nwell", self.left - 0.4, self.tap_y - 0.6, self.right + 0.4, (self.top_tie or self.height) + 0.6)
             box(cell, "psd", self.left + 0.12, -0.3, self.right - 0.12, self.height + 0.3)
         return cell
 
@@ -468,7 +523,9 @@ def draw_capacitor(name, x, y):
 
 def build():
     trunks, x, axes = {}, 0.0, {}
-    for name, rows in plan():
+    blocks = plan()
+    check_plan(blocks)
+    for name, rows in blocks:
         found, x, axes[name] = draw_block(name, rows, x)
         for net, trunk in found.items():
             trunks.setdefault(net, []).append(trunk)
