@@ -58,10 +58,10 @@ def right_side(net):
     return net.endswith("n") and complement(net) is not None
 
 
-def spaced(nets, first, step):
-    """Positions from first on in steps, with one step more between the two halves' nets."""
+def spaced(nets, first, step, flip=False):
+    """Positions from first on in steps, with one step more between the two halves' nets. flip puts the n half first."""
     found, at, previous = {}, first, None
-    for net in sorted(dict.fromkeys(nets), key=right_side):
+    for net in sorted(dict.fromkeys(nets), key=lambda net: right_side(net) != flip):
         if previous is not None:
             at += step * (2 if complement(net) == previous else 1)
         found[net], previous = at, net
@@ -190,6 +190,9 @@ def plan():
         *split_rows("pmos", "tail", [("M2", "M3")], 2, well="tail"),
         *split_rows("nmos", "vss", [("M4", "M5"), ("M6", "M7")], 3),
         Row("nmos", "vss", interleave([("M8", "M9")], 1, 0)),
+        Row("nmos", "vss", ["MD6", "MS1", "MS7", "MS11", "MS5", "MS6", "MS12", "MS9", "MS3", "MD7"], even=False),
+        Row("rppd", "vss", ["RS3", "RS1", "RS2", "RS4"]),
+        Row("pmos", "vdd", chain("MS2", "MS8", "MS10", "MS4"), even=False),
         Row("pmos", "vdd", interleave([("M10", "M11")], 1, 0)),
         Row("pmos", "vdd", interleave([("M12", "M13")], 1, 0)),
     ]
@@ -200,7 +203,6 @@ def plan():
         Row("pmos", "vdd", chain("a1.M14", "a1.M15", "a1.M16"), even=False),
         Row("pmos", "vdd", chain("a1.M1")),
         Row("pmos", "a1.tail", interleave([("a1.M2", "a1.M3"), "a1.M4"], 1, 0)),
-        Row("rppd", "vss", ["RS1", "RS2"]),
     ]
     boost_p = [
         Row("nmos", "vss", chain("a2.M1")),
@@ -209,15 +211,12 @@ def plan():
         Row("nmos", "vss", ["a2.M12", "a2.M14", "a2.M13"], even=False),
         Row("pmos", "vdd", ["a2.M9", "a2.M11", "a2.M10"], even=False),
         Row("pmos", "vdd", interleave([("a2.M6", "a2.M7"), "a2.M8"], 1, 0)),
-        Row("rppd", "vss", ["RS3", "RS4"]),
     ]
     bias = [
         Row("nmos", "vss", chain("MB12", "MB11", "MB6", "MB8"), even=False),
-        Row("nmos", "vss", ["MI1", "MI3", "MI5", "MD1", "MD2", "MD3", "MD4", "MD5", "MD6", "MD7", "MB2"], even=False),
-        Row("nmos", "vss", ["MS1", "MS7", "MS9", "MS3", "MS11", "MS5", "MS6", "MS12"], even=False),
+        Row("nmos", "vss", ["MI1", "MI3", "MI5", "MD1", "MD2", "MD3", "MD4", "MD5", "MB2"], even=False),
         Row("rppd", "vss", ["RB1", "RB3", "RB2"]),
         Row("pmos", "vdd", ["MI2", "MI4", "MI6", "MD8", "MD9", "MD10", "MB4", "MB3"], even=False),
-        Row("pmos", "vdd", chain("MS2", "MS8", "MS10", "MS4"), even=False),
         Row("pmos", "vdd", chain("MB1", "MB5", "MB9", "MB10", "MB7"), even=False),
     ]
     return [("boost_n", boost_n), ("bias", bias), ("core", core), ("boost_p", boost_p)]
@@ -371,7 +370,7 @@ def arrange_resistors(row):
 
 
 class RowLayout:
-    def __init__(self, row, name):
+    def __init__(self, row, name, flip=False):
         self.row, self.name = row, name
         self.resistors = row.kind == "rppd"
         self.fingers = arrange_resistors(row) if self.resistors else arrange(row)
@@ -389,7 +388,8 @@ class RowLayout:
         self.gates = [] if self.resistors else list(dict.fromkeys(finger.gate for finger in self.fingers))
         self.height = max(finger.length if self.resistors else finger.outline.top for finger in self.fingers)
         low_pad, high_pad = (-0.43, self.height + 0.43) if self.resistors else (0.0, self.height)
-        self.track_y = spaced(lower, low_pad - 0.65, -TRACK)
+        # alternate rows put the other half's tracks nearer the devices, so both halves see the same wire
+        self.track_y = spaced(lower, low_pad - 0.65, -TRACK, flip)
         self.tap_y = min([low_pad - 0.65 + TRACK, *self.track_y.values()]) - 0.7
         self.upper_y = spaced(upper, high_pad + 0.65, TRACK)
         self.strap_y = spaced(self.gates, self.height + 0.5, STRAP)
@@ -470,7 +470,7 @@ def wire_width(net):
 
 
 def draw_block(name, rows, x0):
-    prepared = [RowLayout(row, f"{name}_row{n}") for n, row in enumerate(rows)]
+    prepared = [RowLayout(row, f"{name}_row{n}", flip=n % 2 == 1) for n, row in enumerate(rows)]
     nets = []
     for one in prepared:
         nets += [net for net in [*one.track_y, *one.upper_y, *one.gates, one.tie] if net not in nets]
