@@ -1,0 +1,129 @@
+.. ------------------------------------------------------------------------------
+.. ota_layout.rst           drawn OTA core: floorplan, matching, results
+.. ------------------------------------------------------------------------------
+
+OTA core layout
+===============
+
+1 Floorplan
+-----------
+
+The drawn OTA is the whole of subcircuit ota in spice/ota.spice, with its two
+gain boosters and the CMFB capacitors. It measures 208.6 um by 236.3 um
+(49,300 um2 of bounding box). layout/ota.py places one-finger PCells of the
+kit's SG13_dev library (nmos, pmos, rppd, cmim) and draws the wiring, ties and
+wells itself. `make layout` writes build/layout/ota.gds, and `make layout-png`
+draws doc/ota_layout.png from it.
+
+The blocks stand side by side, from left to right as in the following table,
+with the four CMFB capacitors in a row under the core block.
+
+=========  ====================================================================
+Block      Rows, bottom to top
+=========  ====================================================================
+boost_n    sinks, NMOS cascodes, PMOS cascodes, PMOS loads, tail source,
+           PMOS inputs in their own n-well
+bias       bias NMOS, control inverters and clamps, bias resistors,
+           PMOS control, PMOS bias mirror
+core       tail source, input pair (two rows in their own n-well), sinks (three
+           rows), NMOS cascodes, CMFB NMOS switches and output clamps, booster
+           sense resistors, CMFB PMOS switches, PMOS cascodes, PMOS sources
+boost_p    NMOS tail, tail cascode and inputs, NMOS loads, NMOS cascodes,
+           PMOS cascodes, PMOS sources
+=========  ====================================================================
+
+2 Rows and wiring
+-----------------
+
+Each row holds one device type. Its fingers abut, so that neighbours share a
+diffusion column wherever their nets agree, and a new island starts where
+they do not. Fingers under 0.3 um never share, because the PCell widens their
+diffusion ends. Every row ends in a dummy finger on each side, with gate,
+source and drain on the row's rail. A tie strip runs under each row, and a
+second one above the gate straps of rows taller than 18 um, for the 20 um
+latch-up distance.
+
+Gate straps (Metal1 under Metal2) lie above the devices and diffusion tracks
+(Metal2) below them. Every strap and track runs into a Metal3 trunk at the
+side of its block: nets of the n half (outn, foldn, ngaten and the like) take
+the channel on the right and all others the one on the left, so that the two
+halves are wired as mirror images about the block's axis. Metal4 lines in a
+band under the blocks join the trunks of nets that leave a block, and reach
+the capacitor plates through Metal5 stubs.
+
+3 Matching
+----------
+
+The matching choices are these:
+
+* The input pair is cross-coupled over two rows (A B A B and B A B A, in units
+  of two fingers around a shared tail column), with dummies at both ends, in
+  an n-well of its own tied to the tail.
+* Sinks, sources and cascodes of the two halves alternate in units of two
+  fingers. Each row is mirror-symmetric about the block axis with the halves
+  exchanged. The CMFB sinks (M6, M7) are spread among the main sinks (M4, M5)
+  over three rows, and devices of paired rows are drawn with an even finger
+  count (M4 and M5 as 38 fingers of 9.74 um for 370 um).
+* In the boosters the common-mode branch device sits at the centre of each
+  row, with the two halves on either side.
+* The CMFB capacitors form the row C3 C1 C2 C4, mirror-symmetric, so that C1
+  matches C2 and C3 matches C4. No dummy capacitors are drawn.
+* The tracks of the two halves keep an extra pitch between them, and
+  alternate rows swap which half lies nearer the devices.
+
+4 Sizes
+-------
+
+The script reads every device, net and size from spice/ota.spice. Its plan()
+table only says which devices go in which row and in what order. A device
+that the plan leaves out, or whose finger count the plan does not place,
+stops the script with the device's name. The script was run with every width
+scaled by 0.5 and by 1.5, and with NMOS widths scaled by 1.4, PMOS widths by
+0.6 and M4, M5 at 41 fingers; each layout passed DRC and LVS
+(`signoff run signoff/ota.toml --only drc,lvs`).
+
+5 Verification
+--------------
+
+The results of `signoff run signoff/ota.toml` on the layout as committed are
+given in the following table.
+
+==========  =====================================================================
+Check       Result
+==========  =====================================================================
+drc         no violation in the kit's KLayout decks (density and antenna
+            rules not run)
+lvs         97 devices (parallel fingers merged) and 11 ports match
+pex         2,163 fF of wiring capacitance; wire resistance is not extracted
+spec        ota_dc_gain met on the extracted netlist, 83.8 dB at slow
+faults      ota_layout_input_well is caught by lvs
+==========  =====================================================================
+
+The extracted and schematic OTA in bench ota_ac compare as in the following
+table (signoff sim, four corners, schematic with its estimated wire loads).
+
+==========  ================  ================  ==============  ==============
+Corner      DC gain extr.     DC gain schem.    UGF extr.       UGF schem.
+==========  ================  ================  ==============  ==============
+tt          88.7 dB           88.7 dB           123.7 MHz       143.0 MHz
+slow        83.8 dB           83.8 dB           108.8 MHz       126.6 MHz
+slow_cold   92.2 dB           92.1 dB           173.0 MHz       214.4 MHz
+fast        91.7 dB           91.7 dB           144.3 MHz       166.1 MHz
+==========  ================  ================  ==============  ==============
+
+The unity-gain frequency falls by 13 to 19 %. With every extracted wiring
+capacitor left out, the extracted OTA gave 139.3 MHz at tt, so most of the loss
+is the wiring. The outputs carry about 100 fF each, the fold nodes 125 to
+145 fF and the booster outputs about 90 fF.
+
+6 Estimated wire loads
+----------------------
+
+The schematic of the OTA holds devices only, so that it can be compared with
+the layout. Its estimated wire loads are the subcircuit ota_wires in
+spice/ota_wires.spice, which the stage and the OTA benches place beside each
+OTA and which reaches the inner nets through the instance (xota.foldp). That
+file is included in the simulation header, ahead of the cells, and sets
+ota_wire_loads to 0. spice/ota.spice sets it to 1 after that, so the loads
+count where the schematic is simulated and are zero where the extracted OTA,
+which carries no such card, stands in its place.

@@ -85,7 +85,9 @@ Python 3 with NumPy and pytest, and `signoff`):
 
 `.ci/run` installs the Python packages and calls `make test`. Other targets are
 `make sim BENCH=name CORNER=tt` for one bench at one corner,
-`make boot-stress` and `make first-conversion`.
+`make boot-stress` and `make first-conversion`. `make layout` writes the drawn
+OTA core to build/layout/ota.gds, and `make layout-png` draws
+doc/ota_layout.png from it.
 
 ## Sign-off
 
@@ -95,7 +97,9 @@ corners of the locked limits in signoff/poicyc.limits.toml and holds each
 figure to the specification. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending, which CI prints; each row there gives its reason and best
-figure.
+figure. The drawn OTA is also judged alone by `signoff run signoff/ota.toml`
+(`make signoff-ota`) on DRC, LVS and its extracted gain; both sign-off targets
+build the layout first.
 
 ## Files
 
@@ -107,6 +111,7 @@ The folders of the project are listed in the following table.
 | rtl/ | sequencer SystemVerilog |
 | bench/ | ngspice decks and bench commands |
 | python/poicyc/ | measurement code, with tests in python/tests/ |
+| layout/ | OTA layout script and the script that draws its picture |
 | tests/ | RTL test, planted faults |
 | signoff/ | configuration, locked limits copy, pending list |
-| doc/ | design review table, design notes |
+| doc/ | design review table, design notes, OTA layout |
