@@ -4,7 +4,6 @@
 # Run as "$PYTHON_EXE layout/ota.py [OUT.gds]" or "klayout -zz -r layout/ota.py
 # -rd out=OUT.gds", with KLAYOUT_PATH at the kit's klayout folder.
 
-import math
 import os
 import re
 import sys
@@ -142,10 +141,11 @@ def finger_width(name, even=False):
 # ==============================================================================
 # Placement plan
 # ==============================================================================
-# Each block is a column of rows with its trunk channel on the left. A row
+# Each block is a column of rows with a trunk channel on either side. A row
 # holds one device type; its fingers share diffusion where the nets allow, and
 # it starts a new island elsewhere. Pairs are interleaved in units of two
 # fingers, mirror-symmetric about the row centre with the halves exchanged.
+# Rows are listed bottom first, and blocks left to right.
 
 def chain(*names):
     return [name for name in names for _ in range(fingers(name))]
@@ -206,7 +206,7 @@ def plan():
     ]
     boost_p = [
         Row("nmos", "vss", chain("a2.M1")),
-        Row("nmos", "vss", chain("a2.M2", "a2.M5")[:3] + ["a2.M3", "a2.M4", "a2.M5"], even=False),
+        Row("nmos", "vss", ["a2.M2", "a2.M2", "a2.M5", "a2.M3", "a2.M4", "a2.M5"], even=False),
         Row("nmos", "vss", chain("a2.M15", "a2.M16", "a2.M17"), even=False),
         Row("nmos", "vss", ["a2.M12", "a2.M14", "a2.M13"], even=False),
         Row("pmos", "vdd", ["a2.M9", "a2.M11", "a2.M10"], even=False),
@@ -223,7 +223,7 @@ def plan():
 
 
 def check_plan(blocks):
-    """Every device of the schematic is placed, with as many fingers as its width is split into."""
+    """Every device of the schematic is placed, with as many fingers as its width is split into, and keeps its width."""
     placed, wrong = {}, []
     for _, rows in blocks:
         for row in rows:
@@ -236,13 +236,14 @@ def check_plan(blocks):
         wanted = 1 if device.kind == "rppd" else fingers(name, even)
         if device.kind != "cmim" and count != wanted:
             wrong.append(f"{name} ({count} of {wanted} fingers)")
+        elif device.kind in ("nmos", "pmos") and abs(count * finger_width(name, even) / device.w - 1) > 0.005:
+            wrong.append(f"{name} ({wanted} fingers of {finger_width(name, even)} um for {device.w:g} um; choose another ng)")
     if wrong:
         sys.exit("layout/ota.py: update the plan for " + ", ".join(wrong))
 
 
 # CMFB capacitors in a row, mirror-symmetric: switched, sense, sense, switched
 CAPACITORS = ["C3", "C1", "C2", "C4"]
-CAP_PITCH  = 9.0
 
 # ==============================================================================
 # Drawing
@@ -302,7 +303,7 @@ def tap(cell, x1, x2, y, kind):
 # A row has its devices from y = 0 up, the Metal2 tracks of its diffusion nets
 # below them and the tie strip below those; gate straps (Metal1 under Metal2)
 # lie above the devices, and a resistor row has tracks above instead. Every
-# track and strap runs left into the channel, where it meets its net's trunk.
+# track and strap runs sideways into a channel, where it meets its net's trunk.
 
 class Finger:
     def __init__(self, name, width, length, gate, left, right, x, outline=None):
@@ -456,9 +457,10 @@ class RowLayout:
 # ==============================================================================
 # Blocks, trunks and the global band
 # ==============================================================================
-# Each block is a column of rows with Metal3 trunks on its left, one for each
-# net. Nets that leave a block run on Metal4 lines in a band below all blocks,
-# one line for each net; the capacitors sit below that band.
+# Each block is a column of rows with Metal3 trunks on either side, one for
+# each net: the n half's nets on the right, all others on the left. Nets that
+# leave a block run on Metal4 lines in a band below all blocks, one line for
+# each net; the capacitors sit below that band.
 
 class Trunk:
     def __init__(self, net, x, width):
@@ -532,7 +534,8 @@ def build():
         x += BLOCK_GAP
 
     # capacitors under the core, then the band between them and the blocks
-    core_left = axes["core"] - (len(CAPACITORS) - 1) / 2 * CAP_PITCH - DEVICES[CAPACITORS[0]].w / 2
+    pitch = max(DEVICES[name].w for name in CAPACITORS) + 3.4
+    core_left = axes["core"] - (len(CAPACITORS) - 1) / 2 * pitch - DEVICES[CAPACITORS[0]].w / 2
     stubs = []
     lines = [net for net in trunks if len(trunks[net]) > 1]
     lines += [net for name in CAPACITORS for net in DEVICES[name].nets[:2] if net not in lines]
@@ -542,7 +545,7 @@ def build():
     y = min(line_y.values()) - 1.0
     cap_y = y - 6.0 - max(DEVICES[name].l for name in CAPACITORS)
     for n, name in enumerate(CAPACITORS):
-        stubs += draw_capacitor(name, core_left + n * CAP_PITCH, cap_y)
+        stubs += draw_capacitor(name, core_left + n * pitch, cap_y)
 
     for net, x_stub, y_stub, kind in stubs:
         width = 1.0
