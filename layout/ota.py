@@ -190,7 +190,8 @@ def plan():
         *split_rows("pmos", "tail", [("M2", "M3")], 2, well="tail"),
         *split_rows("nmos", "vss", [("M4", "M5"), ("M6", "M7")], 3),
         Row("nmos", "vss", interleave([("M8", "M9")], 1, 0)),
-        Row("nmos", "vss", ["MD6", "MS1", "MS7", "MS11", "MS5", "MS6", "MS12", "MS9", "MS3", "MD7"], even=False),
+        Row("nmos", "vss", ["MD3", "MD6", "MS1", "MS7", "MS11", "MS5", "MS6", "MS12", "MS9", "MS3", "MD7"], even=False),
+        Row("cmim", "vss", ["C3", "C1", "C2", "C4"], dummies=False),
         Row("rppd", "vss", ["RS3", "RS1", "RS2", "RS4"]),
         Row("pmos", "vdd", chain("MS2", "MS8", "MS10", "MS4"), even=False),
         Row("pmos", "vdd", interleave([("M10", "M11")], 1, 0)),
@@ -214,7 +215,7 @@ def plan():
     ]
     bias = [
         Row("nmos", "vss", chain("MB12", "MB11", "MB6", "MB8"), even=False),
-        Row("nmos", "vss", ["MI1", "MI3", "MI5", "MD1", "MD2", "MD3", "MD4", "MD5", "MB2"], even=False),
+        Row("nmos", "vss", ["MI1", "MI3", "MI5", "MD1", "MD2", "MD4", "MD5", "MB2"], even=False),
         Row("rppd", "vss", ["RB1", "RB3", "RB2"]),
         Row("pmos", "vdd", ["MI2", "MI4", "MI6", "MD8", "MD9", "MD10", "MB4", "MB3"], even=False),
         Row("pmos", "vdd", chain("MB1", "MB5", "MB9", "MB10", "MB7"), even=False),
@@ -230,20 +231,17 @@ def check_plan(blocks):
             for name in row.sequence:
                 if name not in DEVICES:
                     sys.exit(f"layout/ota.py: the plan places {name}, which spice/ota.spice does not hold")
-                placed.setdefault(name, [0, row.even if row.kind != "rppd" else False])[0] += 1
+                placed.setdefault(name, [0, row.even and row.kind in ("nmos", "pmos")])[0] += 1
     for name, device in DEVICES.items():
         count, even = placed.get(name, [0, False])
-        wanted = 1 if device.kind == "rppd" else fingers(name, even)
-        if device.kind != "cmim" and count != wanted:
+        wanted = fingers(name, even) if device.kind in ("nmos", "pmos") else 1
+        if count != wanted:
             wrong.append(f"{name} ({count} of {wanted} fingers)")
         elif device.kind in ("nmos", "pmos") and abs(count * finger_width(name, even) / device.w - 1) > 0.005:
             wrong.append(f"{name} ({wanted} fingers of {finger_width(name, even)} um for {device.w:g} um; choose another ng)")
     if wrong:
         sys.exit("layout/ota.py: update the plan for " + ", ".join(wrong))
 
-
-# CMFB capacitors in a row, mirror-symmetric: switched, sense, sense, switched
-CAPACITORS = ["C3", "C1", "C2", "C4"]
 
 # ==============================================================================
 # Drawing
@@ -454,13 +452,58 @@ class RowLayout:
         return cell
 
 
+class CapacitorRow:
+    """MIM capacitors side by side. Stubs from both plates run down to Metal2 tracks under the row."""
+
+    def __init__(self, row, name, flip=False):
+        self.row, self.name, self.caps = row, name, list(row.sequence)
+        self.pitch = max(DEVICES[cap].w for cap in self.caps) + 3.4
+        self.terminals = []
+        for n, cap in enumerate(self.caps):
+            device = DEVICES[cap]
+            top_net, bottom_net = device.nets[:2]
+            self.terminals += [(n * self.pitch - 0.1, bottom_net, "plate"), (n * self.pitch + device.w / 2, top_net, "landing")]
+        self.track_y = spaced([net for _, net, _ in self.terminals], -4.25, -TRACK, flip)
+        self.upper_y, self.gates, self.tie, self.ends = {}, [], row.rail, []
+        self.tap_y = min(self.track_y.values()) - 0.7
+        self.left = -0.9
+        self.right = (len(self.caps) - 1) * self.pitch + DEVICES[self.caps[-1]].w + 0.9
+        self.bottom = self.tap_y - 0.6
+        self.top = max(DEVICES[cap].l for cap in self.caps) + 1.05
+
+    def draw(self):
+        cell = layout.create_cell(self.name)
+        for n, cap in enumerate(self.caps):
+            device, x = DEVICES[cap], n * self.pitch
+            place(cell, "cmim", x, 0, w=f"{device.w:g}u", l=f"{device.l:g}u")
+
+            # top plate down through TopVia1 to a Metal5 landing under the plate
+            centre = x + device.w / 2
+            box(cell, "tm1", centre - 1.0, -3.6, centre + 1.0, 1.0)
+            box(cell, "topvia1", centre - 0.21, -3.01, centre + 0.21, -2.59)
+            box(cell, "m5", centre - 0.6, -3.4, centre + 0.6, -2.2)
+        for x, net, kind in self.terminals:
+            y = self.track_y[net]
+            box(cell, "m5", x - 0.5, y - 0.3, x + 0.5, -0.3 if kind == "plate" else -2.5)
+            for metal in ("m4", "m3", "m2"):
+                via(cell, metal, x, y)
+            for metal in ("m3", "m4"):
+                box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        for net, y in self.track_y.items():
+            xs = [x for x, one, _ in self.terminals if one == net]
+            self.ends.append((net, y, min(xs) - 0.3, max(xs) + 0.3, WIRE))
+        tap(cell, self.left, self.right, self.tap_y, "ptap")
+        self.ends.append((self.tie, self.tap_y, self.left, self.right, 0.36))
+        return cell
+
+
 # ==============================================================================
 # Blocks, trunks and the global band
 # ==============================================================================
 # Each block is a column of rows with Metal3 trunks on either side, one for
 # each net: the n half's nets on the right, all others on the left. Nets that
 # leave a block run on Metal4 lines in a band below all blocks, one line for
-# each net; the capacitors sit below that band.
+# each net.
 
 class Trunk:
     def __init__(self, net, x, width):
@@ -472,12 +515,14 @@ def wire_width(net):
 
 
 def draw_block(name, rows, x0):
-    prepared = [RowLayout(row, f"{name}_row{n}", flip=n % 2 == 1) for n, row in enumerate(rows)]
+    prepared = [(CapacitorRow if row.kind == "cmim" else RowLayout)(row, f"{name}_row{n}", flip=n % 2 == 1) for n, row in enumerate(rows)]
     nets = []
     for one in prepared:
         nets += [net for net in [*one.track_y, *one.upper_y, *one.gates, one.tie] if net not in nets]
-    left = [net for net in nets if not right_side(net)]
+    # the halves' trunks mirror each other, innermost first, with the other nets outside them
     right = [net for net in nets if right_side(net)]
+    halves = [complement(net) for net in right if complement(net) in nets]
+    left = [net for net in nets if not right_side(net) and net not in halves] + halves
     trunks, x = {}, x0
     for net in sorted(left, key=lambda net: net not in SUPPLIES):
         trunks[net] = Trunk(net, x + wire_width(net) / 2, wire_width(net))
@@ -509,53 +554,26 @@ def draw_block(name, rows, x0):
     return trunks, x, axis
 
 
-def draw_capacitor(name, x, y):
-    """A cmim with stubs up from its bottom plate (Metal5) and its top plate (TopMetal1 down to Metal5)."""
-    device = DEVICES[name]
-    side = device.w
-    place(top, "cmim", x, y, w=f"{side:g}u", l=f"{device.l:g}u")
-    top_net, bottom_net = device.nets[:2]
-    plate_top = y + device.l + 0.6
-    box(top, "tm1", x + side / 2 - 1.0, y + device.l - 1.5, x + side / 2 + 1.0, plate_top + 3.4)
-    landing = plate_top + 2.2
-    box(top, "topvia1", x + side / 2 - 0.21, landing - 0.21, x + side / 2 + 0.21, landing + 0.21)
-    box(top, "m5", x + side / 2 - 0.6, landing - 0.6, x + side / 2 + 0.6, landing + 0.6)
-    return [(bottom_net, x - 0.1, plate_top, "plate"), (top_net, x + side / 2, landing, "landing")]
-
-
 def build():
-    trunks, x, axes = {}, 0.0, {}
+    trunks, x = {}, 0.0
     blocks = plan()
     check_plan(blocks)
     for name, rows in blocks:
-        found, x, axes[name] = draw_block(name, rows, x)
+        found, x, _ = draw_block(name, rows, x)
         for net, trunk in found.items():
             trunks.setdefault(net, []).append(trunk)
         x += BLOCK_GAP
 
-    # capacitors under the core, then the band between them and the blocks
-    pitch = max(DEVICES[name].w for name in CAPACITORS) + 3.4
-    core_left = axes["core"] - (len(CAPACITORS) - 1) / 2 * pitch - DEVICES[CAPACITORS[0]].w / 2
-    stubs = []
+    # the band under the blocks
     lines = [net for net in trunks if len(trunks[net]) > 1]
-    lines += [net for name in CAPACITORS for net in DEVICES[name].nets[:2] if net not in lines]
     supplies = [net for net in lines if net in SUPPLIES]
     line_y = {net: -1.5 - SUPPLY_WIRE / 2 - n * (SUPPLY_WIRE + 0.6) for n, net in enumerate(supplies)}
     line_y |= spaced([net for net in lines if net not in SUPPLIES], -1.5 - len(supplies) * (SUPPLY_WIRE + 0.6) - WIRE / 2, -TRACK)
-    y = min(line_y.values()) - 1.0
-    cap_y = y - 6.0 - max(DEVICES[name].l for name in CAPACITORS)
-    for n, name in enumerate(CAPACITORS):
-        stubs += draw_capacitor(name, core_left + n * pitch, cap_y)
-
-    for net, x_stub, y_stub, kind in stubs:
-        width = 1.0
-        box(top, "m5", x_stub - width / 2, y_stub - (0.3 if kind == "plate" else 0.6), x_stub + width / 2, line_y[net] + 0.3)
-        via(top, "m4", x_stub, line_y[net])
     for net in lines:
-        xs = [trunk.x for trunk in trunks.get(net, [])] + [x_stub for one, x_stub, *_ in stubs if one == net]
+        xs = [trunk.x for trunk in trunks[net]]
         width = wire_width(net)
         box(top, "m4", min(xs) - 0.3, line_y[net] - width / 2, max(xs) + 0.3, line_y[net] + width / 2)
-        for trunk in trunks.get(net, []):
+        for trunk in trunks[net]:
             via(top, "m3", trunk.x, line_y[net], across=2 if net in SUPPLIES else 1)
             trunk.ys.append(line_y[net])
 
