@@ -9,14 +9,13 @@ OTA core layout
 -----------
 
 The drawn OTA is the whole of subcircuit ota in spice/ota.spice, with its two
-gain boosters and the CMFB capacitors. It measures 208.6 um by 236.3 um
-(49,300 um2 of bounding box). layout/ota.py places one-finger PCells of the
+gain boosters and the CMFB capacitors. It measures 207.8 um by 236.6 um
+(49,200 um2 of bounding box). layout/ota.py places one-finger PCells of the
 kit's SG13_dev library (nmos, pmos, rppd, cmim) and draws the wiring, ties and
 wells itself. `make layout` writes build/layout/ota.gds, and `make layout-png`
 draws doc/ota_layout.png from it.
 
-The blocks stand side by side, from left to right as in the following table,
-with the four CMFB capacitors in a row under the core block.
+The blocks stand side by side, from left to right as in the following table.
 
 =========  ====================================================================
 Block      Rows, bottom to top
@@ -26,8 +25,9 @@ boost_n    sinks, NMOS cascodes, PMOS cascodes, PMOS loads, tail source,
 bias       bias NMOS, control inverters and clamps, bias resistors,
            PMOS control, PMOS bias mirror
 core       tail source, input pair (two rows in their own n-well), sinks (three
-           rows), NMOS cascodes, CMFB NMOS switches and output clamps, booster
-           sense resistors, CMFB PMOS switches, PMOS cascodes, PMOS sources
+           rows), NMOS cascodes, CMFB NMOS switches and clamps, CMFB capacitors,
+           booster sense resistors, CMFB PMOS switches, PMOS cascodes, PMOS
+           sources
 boost_p    NMOS tail, tail cascode and inputs, NMOS loads, NMOS cascodes,
            PMOS cascodes, PMOS sources
 =========  ====================================================================
@@ -47,9 +47,10 @@ Gate straps (Metal1 under Metal2) lie above the devices and diffusion tracks
 (Metal2) below them. Every strap and track runs into a Metal3 trunk at the
 side of its block: nets of the n half (outn, foldn, ngaten and the like) take
 the channel on the right and all others the one on the left, so that the two
-halves are wired as mirror images about the block's axis. Metal4 lines in a
-band under the blocks join the trunks of nets that leave a block, and reach
-the capacitor plates through Metal5 stubs.
+halves are wired as mirror images about the block's axis, the halves' trunks
+innermost. Metal4 lines in a band under the blocks join the trunks of nets
+that leave a block. The capacitor plates reach their tracks through Metal5
+stubs, the top plates by way of TopVia1 landings under the capacitors.
 
 3 Matching
 ----------
@@ -94,7 +95,7 @@ Check       Result
 drc         no violation in the kit's KLayout decks (density and antenna
             rules not run)
 lvs         97 devices (parallel fingers merged) and 11 ports match
-pex         2,163 fF of wiring capacitance; wire resistance is not extracted
+pex         2,070 fF of wiring capacitance; wire resistance is not extracted
 spec        ota_dc_gain met on the extracted netlist, 83.8 dB at slow
 faults      ota_layout_input_well is caught by lvs
 ==========  =====================================================================
@@ -105,16 +106,21 @@ table (signoff sim, four corners, schematic with its estimated wire loads).
 ==========  ================  ================  ==============  ==============
 Corner      DC gain extr.     DC gain schem.    UGF extr.       UGF schem.
 ==========  ================  ================  ==============  ==============
-tt          88.7 dB           88.7 dB           123.7 MHz       143.0 MHz
-slow        83.8 dB           83.8 dB           108.8 MHz       126.6 MHz
-slow_cold   92.2 dB           92.1 dB           173.0 MHz       214.4 MHz
-fast        91.7 dB           91.7 dB           144.3 MHz       166.1 MHz
+tt          88.7 dB           88.7 dB           126.6 MHz       143.0 MHz
+slow        83.8 dB           83.8 dB           110.9 MHz       126.6 MHz
+slow_cold   92.2 dB           92.1 dB           175.2 MHz       214.4 MHz
+fast        91.7 dB           91.7 dB           147.9 MHz       166.1 MHz
 ==========  ================  ================  ==============  ==============
 
-The unity-gain frequency falls by 13 to 19 %. With every extracted wiring
-capacitor left out, the extracted OTA gave 139.3 MHz at tt, so most of the loss
-is the wiring. The outputs carry about 100 fF each, the fold nodes 125 to
-145 fF and the booster outputs about 90 fF.
+The unity-gain frequency falls by 11 to 18 %. With every extracted wiring
+capacitor left out, an earlier extraction of the same devices gave 139.3 MHz
+at tt, so most of the loss is the wiring. The outputs carry 82 to 86 fF each,
+the fold nodes 125 to 144 fF and the booster outputs 69 to 85 fF.
+
+In ota_startup at tt the extracted OTA settled in 0.45 us to an output common
+mode of 0.563 V, against 0.45 us and 0.550 V for the schematic. The 13 mV are
+the charge that the wiring of the switched-capacitor CMFB nodes shares each
+cycle.
 
 6 Estimated wire loads
 ----------------------
