@@ -113,9 +113,13 @@ fast        91.7 dB           91.7 dB           147.9 MHz       166.1 MHz
 ==========  ================  ================  ==============  ==============
 
 The unity-gain frequency falls by 11 to 18 %. With every extracted wiring
-capacitor left out, an earlier extraction of the same devices gave 139.3 MHz
-at tt, so most of the loss is the wiring. The outputs carry 82 to 86 fF each,
+capacitor taken out of the deck by hand, the extracted OTA gave 139.3 MHz at
+tt, so most of the loss is the wiring. The outputs carry 82 to 86 fF each,
 the fold nodes 125 to 144 fF and the booster outputs 69 to 85 fF.
+
+In ota_loop at tt (signoff sim with signoff/poicyc.toml) the extracted OTA gave
+phase margins of 72.7 degrees (residue loop), 92.4 degrees (CMFB) and 63.0
+degrees (boosters), against 74.3, 93.1 and 64.4 degrees for the schematic.
 
 In ota_startup at tt the extracted OTA settled in 0.45 us to an output common
 mode of 0.563 V, against 0.45 us and 0.550 V for the schematic. The 13 mV are
