@@ -6,6 +6,13 @@ OTA gain, unity-gain frequency and noise at output common mode
 * its working load (C1 and C2 bottoms, C3 as feedback, both comparators). The
 * gain is the open-loop differential gain between the OTA's own pins.
 
+* The load blocks come in as schematics where they are no cells of the
+* configuration, as when the drawn OTA is judged alone.
+.include ../spice/mdac.spice
+.include ../spice/trim.spice
+.include ../spice/comparator.spice
+.include ../spice/ref_ladder.spice
+
 * ==============================================================================
 * Supplies, references and bias
 * ==============================================================================
@@ -39,6 +46,8 @@ Xladder  vrefp vrefn 0 tapp tapn ref_ladder
 * ==============================================================================
 
 Xota     vdda 0 inp inn outp outn vcm ibias en ck1 ck2 rst ota
+Xwota    0 outp outn xota.foldp xota.foldn xota.loadp xota.loadn xota.tail
++        xota.ngatep xota.ngaten xota.pgatep xota.pgaten xota.cmfb ota_wires
 Xmdac    vdd 0 smpp smpn sump sumn outp outn vrefp vrefn vcm vcmi
 +        smp_e smp_eb smp_l smp_lb t12cmi t12sum t3cmi t3sum b1out b1out_b b2out b2out_b
 +        selp selp_b seln seln_b selcm selcm_b trim6 trim5 trim4 trim3 trim2 trim1 trim0 mdac
