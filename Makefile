@@ -8,7 +8,7 @@ CONFIG  := signoff/poicyc.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test demo rtl rtl-test pytest signoff signoff-ota pending sim boot-stress first-conversion phase-gen tools clean
+.PHONY: all test demo rtl rtl-test pytest signoff signoff-ota pending sim residue-probe boot-stress first-conversion idle-conversion phase-gen tools clean
 
 all: rtl
 
@@ -60,11 +60,17 @@ demo: tools rtl
 sim: tools rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 2
 
+residue-probe: tools
+	signoff sim $(CONFIG) residue_probe --schematic --corner slow,slow_cold -j 2
+
 boot-stress: tools
 	signoff sim $(CONFIG) boot_stress --corner fast -j 1
 
 first-conversion: tools rtl
 	signoff sim $(CONFIG) first_conversion --corner tt -j 1
+
+idle-conversion: tools rtl
+	signoff sim $(CONFIG) idle_conversion --corner tt -j 1
 
 phase-gen: tools rtl
 	signoff sim $(CONFIG) phase_gen --corner tt,slow,slow_cold,fast -j 4

@@ -36,12 +36,12 @@ def report(folder, vdd, expected, same_input):
 
 
 if __name__ == "__main__":
-    counts = {"adc_typical": 6, "first_conversion": 3}
+    counts = {"adc_typical": 6, "first_conversion": 3, "idle_conversion": 2}
     if len(sys.argv) != 2 or sys.argv[1] not in counts:
         sys.exit(f"usage: adc_codes.py {{{'|'.join(counts)}}}")
     if not {"SIGNOFF_DIR", "SIGNOFF_VDD"} <= set(os.environ):
         sys.exit("adc_codes.py: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff sets them)")
     try:
-        report(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), counts[sys.argv[1]], sys.argv[1] == "first_conversion")
+        report(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), counts[sys.argv[1]], sys.argv[1] in ("first_conversion", "idle_conversion"))
     except table.MeasurementError as error:
         sys.exit(f"adc_codes.py: {error}")

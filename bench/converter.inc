@@ -4,8 +4,8 @@
 * The including deck adds the input sources inp_src / inn_src and the run.
 * Supplies, references and bias rise from zero over supply_ramp, as on the
 * part, so that the operating point is the trivial one at zero supply and the
-* decks start their transient with uic. en follows the supply unless en_rise
-* sets a later edge.
+* decks start their transient with uic. en and start follow the supply unless
+* en_rise or start_at sets a later edge.
 
 .param trim_code = 64
 .param tbit6 = {floor(trim_code/64)}
@@ -16,7 +16,7 @@
 .param tbit1 = {floor(trim_code/2)  - 2*floor(trim_code/4)}
 .param tbit0 = {trim_code           - 2*floor(trim_code/2)}
 .param force_on = 0 force_cycle = 1 force_d = 0
-.param supply_ramp = 20n en_rise = 20n
+.param supply_ramp = 20n en_rise = 20n start_at = 0
 
 * ==============================================================================
 * Supplies and references
@@ -45,7 +45,7 @@ Vclk   clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 Rclk   clk_src clk 1k
 Vrst   rst_src 0 pwl(0 0 60n 0 61n {vdd})
 Rrst   rst_src rst_n 1k
-Vstart start_src 0 pwl(0 0 {supply_ramp} {vdd})
+Vstart start_src 0 pwl(0 0 {supply_ramp+start_at} {start_at > 0 ? 0 : vdd} {supply_ramp+start_at+1n} {vdd})
 Rstart start_src start 1k
 Ven    en_src 0 pwl(0 0 {en_rise} {en_rise > supply_ramp ? 0 : vdd} {en_rise+1n} {vdd})
 Ren    en_src en 1k

@@ -16,18 +16,19 @@
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
-* Supplies, references and the bias current rise together from zero in the
-* first 20 ns, as on the part, so that the operating point is the trivial one
-* at zero supply. The stage is idle, with its sampling reset on, for 55 ns more
-* before the first phase that uses it.
-.param ramp = 20n
+* Supplies and references are on from the start. The decks take their
+* operating point from ngspice's transient operating point alone (optran 0 0 0
+* in the control section): Newton, gmin and source stepping fail on the chains
+* of kit delay cells in phase_gen at every corner tried, and waste minutes
+* before ngspice falls back to it. The clock starts high and falls in the first
+* nanosecond, so that every phase_gen state loop follows its input there.
 .param ref_half = 0.25
-Vdda   vdda 0 pwl(0 0 {ramp} {vdd})
-Vddd   vddd 0 pwl(0 0 {ramp} {vdd})
-Vrefp  refp_src 0 pwl(0 0 {ramp} {0.55+ref_half})
-Vrefn  refn_src 0 pwl(0 0 {ramp} {0.55-ref_half})
-Vcm    cm_src   0 pwl(0 0 {ramp} 0.55)
-Vcmi   cmi_src  0 pwl(0 0 {ramp} 0.30)
+Vdda   vdda 0 {vdd}
+Vddd   vddd 0 {vdd}
+Vrefp  refp_src 0 {0.55+ref_half}
+Vrefn  refn_src 0 {0.55-ref_half}
+Vcm    cm_src   0 0.55
+Vcmi   cmi_src  0 0.30
 Rrefp  refp_src vrefp 10
 Rrefn  refn_src vrefn 10
 Rcm    cm_src   vcm   10
@@ -36,19 +37,19 @@ Cdrefp vrefp 0 100p
 Cdrefn vrefn 0 100p
 Cdcm   vcm   0 100p
 Cdcmi  vcmi  0 100p
-Ibias  ibias 0 pwl(0 0 {ramp} 10u)
+Ibias  ibias 0 10u
 Cpad   ibias 0 1p
 
-Vclk   clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
+Vclk   clk_src 0 pulse({vdd} 0 0 1n 1n 24n 50n)
 Rclk   clk_src clk 1k
 
-Vt6    t6_src 0 pwl(0 0 {ramp} {vdd*tbit6})
-Vt5    t5_src 0 pwl(0 0 {ramp} {vdd*tbit5})
-Vt4    t4_src 0 pwl(0 0 {ramp} {vdd*tbit4})
-Vt3    t3_src 0 pwl(0 0 {ramp} {vdd*tbit3})
-Vt2    t2_src 0 pwl(0 0 {ramp} {vdd*tbit2})
-Vt1    t1_src 0 pwl(0 0 {ramp} {vdd*tbit1})
-Vt0    t0_src 0 pwl(0 0 {ramp} {vdd*tbit0})
+Vt6    t6_src 0 {vdd*tbit6}
+Vt5    t5_src 0 {vdd*tbit5}
+Vt4    t4_src 0 {vdd*tbit4}
+Vt3    t3_src 0 {vdd*tbit3}
+Vt2    t2_src 0 {vdd*tbit2}
+Vt1    t1_src 0 {vdd*tbit1}
+Vt0    t0_src 0 {vdd*tbit0}
 Rt6    t6_src trim6 1k
 Rt5    t5_src trim5 1k
 Rt4    t4_src trim4 1k

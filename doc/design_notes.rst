@@ -28,6 +28,37 @@ instead. The bottom plates then follow the input through that gate and never
 float, the bootstrapped switch stays off and its capacitor charges, the top
 plates sit at VCMI and the outputs are shorted, as the plan asks.
 
+1.3 Trim off units and series node at VCMI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan puts the off units of the trim array and its series node at VCM.
+Both carry signal charge in every amplify and transfer phase, and an NMOS at
+0.55 V is weak (design note 2.15). They are parked at VCMI (0.30 V) instead,
+which changes no charge balance because the series node is reset there in
+track, and every bit switch is sized by the weight of its units.
+
+1.4 Sampling reset in the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA has a pin rst, driven by the top-plate sampling phase smp_e. While it
+is high (pre-track, track, idle and parked) the outputs are held at VCM
+through transmission gates and the CMFB node at nbias. The sense capacitors
+then hold exactly VCM - nbias at the start of every conversion, and both
+nodes have a DC path, so the operating point needs no hint on an inner node.
+The outputs are no longer pulled to vss when en is low.
+
+1.5 Operating point of the stage and converter benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stage benches take their operating point from ngspice's transient operating
+point alone (optran 0 0 0 1n 1u 0 in the control section), which settles the
+circuit for 1 us with every source at its t = 0 value. The clock starts high,
+so that every phase_gen state loop follows its input. Converter benches
+start with the supplies, references and bias at zero and ramp them in 20 ns,
+as the part powers up, and run their transient with uic; the sequencer's
+24-clock wait after reset covers the OTA start-up. Neither uses a .nodeset or
+.ic on an inner node.
+
 2 Design failures
 -----------------
 
@@ -98,10 +129,10 @@ RTL's asynchronous reset gives it.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 residue_settle stopped at the operating point at slow. The switched-capacitor
-CMFB node of the OTA has no DC path, and gmin and source stepping did not
-converge. A leakage device from that node to the replica bias did not help. A
-.nodeset on that node in the stage and converter boards did, and the stage
-board also starts it with .ic near its settled level.
+CMFB node of the OTA had no DC path, and gmin and source stepping did not
+converge. A .nodeset on that node helped at slow only. The sampling reset of
+design note 1.4 now gives that node a DC path, and design note 2.16 gives the
+remaining cause and its fix.
 
 2.9 Ideal bias source
 ~~~~~~~~~~~~~~~~~~~~~
@@ -158,6 +189,47 @@ delay line (336 transistors). Openings timed from the sequencer's own output
 edge could not track the corner, and are timed from the delay line too. The
 switching windows rise at the falling clock edge, so that nothing has to move
 with the sequencer's outputs at the rising edge.
+
+2.15 Settling tail from the trim switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+residue_settle at slow left 5.40 mV at 35 ns (schematic, step at 475 ns of
+the earlier deck). The waveform read at slow showed the error falling with a
+local time constant that grew from 3.7 ns at 15 ns to 10 ns at 50 ns, while
+the output common mode sat 12 mV low and recovered over 100 ns. A 0.1 V step
+kept 0.215 % of the step at 35 ns against 0.54 % for the 1 V step, so the
+tail was mostly a slow pole-zero pair, not headroom. Damping the bias lines
+with 100 pF and unboosting both cascodes left the tail as it was (0.24 % and
+0.18 % at 35 ns). The trim array's off units sat behind 0.3 to 0.5 um NMOS
+switches at VCM, about 100 kOhm at slow, in series with part of C1, so C1's
+effective value moved with a time constant of several nanoseconds after each
+step. With the off units and the series node at VCMI and the bit switches
+sized by weight, the same 1 V step left 0.005 mV at 35 ns, and the 0.1 V step
+0.022 % (runs of the same deck with only the trim changed).
+
+2.16 Operating point with the kit delay cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the CMFB node given a DC path, the stage still found no operating point
+at slow_cold, and the converter neither. The stage with static switch drives
+in place of phase_gen converged at once. A chain of five kit delay cells
+followed by a nand2 of the clock and the chain's end fails ngspice's gmin
+stepping on its own, at -20 C and at 85 C, with the clock high or low; four
+cells converge. ngspice then spent minutes in source stepping and in a 10 us
+transient operating point with 100 ns steps, which failed at slow_cold. The
+stage benches now run the transient operating point alone with 1 ns steps
+(36 CPU-s at slow_cold), and the converter benches power up from zero supply
+(design note 1.5).
+
+2.17 Output common mode from the replica cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica branch that sets nbias had its cascode drain 8 to 20 mV below the
+fold nodes, because its 5 um cascode was squeezed between nbias and the sink.
+The sinks then ran 2 % above the replica and the output common mode sat 2.8,
+10.5 and 4.1 mV low at tt, slow and slow_cold and 2.2 mV high at fast
+(operating point of ota_ac). A 6 um replica cascode gives +0.9, -5.4, -0.7 and
++5.0 mV.
 
 3 Open findings
 ---------------

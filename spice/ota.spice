@@ -17,15 +17,15 @@ XM4   foldr  ref    tail   tail  sg13_lv_pmos  w=32u  l=0.3u  ng=4    $ twice XM
 XM5   foldp  nbias  vss    vss   sg13_lv_nmos  w=22u  l=1u    ng=2    $ 11 uA, 5 uA left for the branch
 XM6   foldn  nbias  vss    vss   sg13_lv_nmos  w=22u  l=1u    ng=2
 XM7   foldr  nbias  vss    vss   sg13_lv_nmos  w=44u  l=1u    ng=4
-XM8   outp   ncas   foldp  vss   sg13_lv_nmos  w=2u   l=0.5u  ng=1    $ ncas density, fold at nref
-XM9   outn   ncas   foldn  vss   sg13_lv_nmos  w=2u   l=0.5u  ng=1
-XM10  mirror ncas   foldr  vss   sg13_lv_nmos  w=4u   l=0.5u  ng=1
+XM8   outp   ncas   foldp  vss   sg13_lv_nmos  w=4u   l=1u    ng=1    $ ncas density, fold at nref; 1 um for booster gain
+XM9   outn   ncas   foldn  vss   sg13_lv_nmos  w=4u   l=1u    ng=1
+XM10  mirror ncas   foldr  vss   sg13_lv_nmos  w=8u   l=1u    ng=1
 XM11  outp   pcas   loadp  vdd   sg13_lv_pmos  w=4u   l=0.5u  ng=1    $ pcas density
 XM12  outn   pcas   loadn  vdd   sg13_lv_pmos  w=4u   l=0.5u  ng=1
 XM13  mirror pcas   loadr  vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=1
-XM14  loadp  mirror vdd    vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=1    $ low density for 0.15 V headroom
-XM15  loadn  mirror vdd    vdd   sg13_lv_pmos  w=8u   l=0.5u  ng=1
-XM16  loadr  mirror vdd    vdd   sg13_lv_pmos  w=16u  l=0.5u  ng=2
+XM14  loadp  mirror vdd    vdd   sg13_lv_pmos  w=16u  l=1u    ng=2    $ low density for 0.15 V headroom
+XM15  loadn  mirror vdd    vdd   sg13_lv_pmos  w=16u  l=1u    ng=2
+XM16  loadr  mirror vdd    vdd   sg13_lv_pmos  w=32u  l=1u    ng=4
 .ends ota_boostn
 
 * ==============================================================================
