@@ -33,6 +33,7 @@ def report(folder, vdd, expected, same_input):
         print(f"first_difference_lsb = {max(abs(first - code) for _, code in pairs[1:])}")
     else:
         print(f"max_error_lsb = {max(abs(errors)):.4f}")
+    print(f"cpu_s = {table.analysis_seconds((Path(folder) / 'run.log').read_text()):.1f}")
 
 
 if __name__ == "__main__":

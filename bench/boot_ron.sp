@@ -121,6 +121,7 @@ echo "ron_min_ohm = $&ron_min_ohm"
 echo "boost_max_v = $&boost_max_v"
 echo "boost_min_v = $&boost_min_v"
 echo "settling_error_mv = $&settling_error_mv"
+rusage time
 .endc
 
 .end

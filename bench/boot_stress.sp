@@ -130,6 +130,7 @@ while index <= count
 end
 let vmax_v = max(vecmax(gate_source), max(vecmax(gate_drain), vecmax(drain_source)))
 echo "vmax_v = $&vmax_v"
+rusage time
 .endc
 
 .end

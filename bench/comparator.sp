@@ -211,6 +211,7 @@ echo "error_sum_mv = $error_sum_mv"
 echo "threshold_error_mv = $threshold_error_mv"
 echo "decision_ns = $&decision_ns"
 echo "supply_ua = $supply_ua"
+rusage time
 .endc
 
 .end

@@ -49,6 +49,7 @@ meas tran b0 find v(d0) when v(valid) = half fall = 1
 let code = 512*(b9 gt half) + 256*(b8 gt half) + 128*(b7 gt half) + 64*(b6 gt half) + 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 let valid_ns = valid_at * 1e9
 print code valid_ns
+rusage time
 .endc
 
 .end

@@ -191,6 +191,7 @@ if failures > 0
   let gain_lf = 0
 end
 echo "dc_gain_db = $&gain_lf"
+rusage time
 .endc
 
 .end

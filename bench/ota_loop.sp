@@ -372,6 +372,7 @@ end
 echo "phase_margin_deg = $&worst_residue"
 echo "cmfb_phase_margin_deg = $&worst_cmfb"
 echo "boost_phase_margin_deg = $&worst_boost"
+rusage time
 .endc
 
 .end

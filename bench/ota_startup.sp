@@ -185,6 +185,7 @@ if failures > 0
   let worst = 99
 end
 echo "settle_us = $&worst"
+rusage time
 .endc
 
 .end

@@ -69,6 +69,7 @@ let cascode_p_min_ua = cas_p_min * 1e6
 let cascode_n_min_ua = cas_n_min * 1e6
 print step_v error_23ns_mv error_35ns_mv cascode_p_min_ua cascode_n_min_ua
 print ngp_min ngp_max ngn_min ngn_max pgp_min pgp_max pgn_min pgn_max
+rusage time
 * without quit, batch mode runs the .tran a second time
 quit
 .endc

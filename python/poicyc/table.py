@@ -50,6 +50,17 @@ def figures(text):
     return found
 
 
+def analysis_seconds(text):
+    """CPU seconds of the last 'rusage time' report in an ngspice log."""
+    found = re.findall(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasurementError("no 'Total analysis time' line; the deck must run 'rusage time' after its analysis")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"unreadable analysis time {found[-1]!r}") from None
+
+
 def need(values, *names):
     """The named figures, or an error naming those that are missing or not finite."""
     missing = [name for name in names if name not in values or not math.isfinite(values[name])]

@@ -52,3 +52,13 @@ def test_figures_and_need():
         table.need(values, "noise")
     with pytest.raises(table.MeasurementError, match="x"):
         table.need(values, "x")
+
+
+def test_analysis_seconds_takes_the_last_report():
+    log = "Total analysis time (seconds) = 1.5\nx = 2\nTotal analysis time (seconds) = 284.007\n"
+    assert table.analysis_seconds(log) == 284.007
+
+
+def test_missing_analysis_time_fails():
+    with pytest.raises(table.MeasurementError, match="rusage time"):
+        table.analysis_seconds("x = 1\n")
