@@ -1,9 +1,7 @@
 phase_gen: switch phase timing behind the sequencer
 * ------------------------------------------------------------------------------
-* phase_gen.sp             phase_gen gaps, late opening and strobe reset
+* phase_gen.sp             phase_gen gaps, strobe reset and CMFB clocks
 * ------------------------------------------------------------------------------
-
-.param vdd = 1.2
 
 .include "$ROOT/spice/sequencer.spice"
 .include "$ROOT/spice/phase_gen.spice"
@@ -47,46 +45,49 @@ xphase_gen vdd 0 clk bias_en pre trk smp t12cmi t12sum t3cmi t3sum b1out b2out
 * ==============================================================================
 * Loads
 * ==============================================================================
+* Each load is the gate width that the stage, both comparators and the OTA
+* put on the pin, both sides together.
 
-* top-plate NMOS switches, both sides
-xload_smp_e      0    smp_e     0    0    sg13_lv_nmos w=16u l=0.13u ng=4
-xload_t12cmi_e   0    t12cmi_e  0    0    sg13_lv_nmos w=16u l=0.13u ng=4
-xload_t12sum_e   0    t12sum_e  0    0    sg13_lv_nmos w=20u l=0.13u ng=4
-xload_t3cmi_e    0    t3cmi_e   0    0    sg13_lv_nmos w=10u l=0.13u ng=2
-xload_t3sum_e    0    t3sum_e   0    0    sg13_lv_nmos w=16u l=0.13u ng=4
+* top-plate NMOS switches, OTA input reset, output short and trim reset
+xload_smp_e      0    smp_e     0    0    sg13_lv_nmos w=4.6u l=0.13u ng=2
+xload_t12cmi_e   0    t12cmi_e  0    0    sg13_lv_nmos w=8u   l=0.13u ng=4
+xload_t12sum_e   0    t12sum_e  0    0    sg13_lv_nmos w=16u  l=0.13u ng=8
+xload_t3cmi_e    0    t3cmi_e   0    0    sg13_lv_nmos w=8u   l=0.13u ng=4
+xload_t3sum_e    0    t3sum_e   0    0    sg13_lv_nmos w=16u  l=0.13u ng=8
 
 * output short, PMOS half
-xload_smp_eb     vdd  smp_eb    vdd  vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
+xload_smp_eb     vdd  smp_eb    vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 
-* bottom-plate transmission gates, both sides
-xload_smp_l      0    smp_l     0    0    sg13_lv_nmos w=3u  l=0.13u ng=1
-xload_smp_lb     vdd  smp_lb    vdd  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
-xload_b1out_l    0    b1out_l   0    0    sg13_lv_nmos w=4u  l=0.13u ng=1
-xload_b1out_lb   vdd  b1out_lb  vdd  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
-xload_b2out_l    0    b2out_l   0    0    sg13_lv_nmos w=4u  l=0.13u ng=1
-xload_b2out_lb   vdd  b2out_lb  vdd  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
-xload_selp_l     0    selp_l    0    0    sg13_lv_nmos w=3u  l=0.13u ng=1
-xload_selp_lb    vdd  selp_lb   vdd  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
-xload_seln_l     0    seln_l    0    0    sg13_lv_nmos w=3u  l=0.13u ng=1
-xload_seln_lb    vdd  seln_lb   vdd  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
-xload_selcm_l    0    selcm_l   0    0    sg13_lv_nmos w=3u  l=0.13u ng=1
-xload_selcm_lb   vdd  selcm_lb  vdd  vdd  sg13_lv_pmos w=6u  l=0.13u ng=2
+* bottom-plate transmission gates and DAC switches
+xload_smp_l      0    smp_l     0    0    sg13_lv_nmos w=8u   l=0.13u ng=4
+xload_smp_lb     vdd  smp_lb    vdd  vdd  sg13_lv_pmos w=16u  l=0.13u ng=8
+xload_b1out_l    0    b1out_l   0    0    sg13_lv_nmos w=72u  l=0.13u ng=36
+xload_b1out_lb   vdd  b1out_lb  vdd  vdd  sg13_lv_pmos w=144u l=0.13u ng=72
+xload_b2out_l    0    b2out_l   0    0    sg13_lv_nmos w=48u  l=0.13u ng=24
+xload_b2out_lb   vdd  b2out_lb  vdd  vdd  sg13_lv_pmos w=96u  l=0.13u ng=48
+xload_selp_l     0    selp_l    0    0    sg13_lv_nmos w=4u   l=0.13u ng=2
+xload_selp_lb    vdd  selp_lb   vdd  vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xload_seln_l     0    seln_l    0    0    sg13_lv_nmos w=4u   l=0.13u ng=2
+xload_seln_lb    vdd  seln_lb   vdd  vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
+xload_selcm_l    0    selcm_l   0    0    sg13_lv_nmos w=4u   l=0.13u ng=2
+xload_selcm_lb   vdd  selcm_lb  vdd  vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
-* boot_switch control inputs
-xload_pre_n      0    pre_l     0    0    sg13_lv_nmos w=3u  l=0.13u ng=1
-xload_pre_p      vdd  pre_l     vdd  vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
-xload_trk_n      0    trk_l     0    0    sg13_lv_nmos w=1u  l=0.13u ng=1
-xload_trk_p      vdd  trk_l     vdd  vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+* boot_switch control inverters
+xload_pre_n      0    pre_l     0    0    sg13_lv_nmos w=2u   l=0.13u ng=1
+xload_pre_p      vdd  pre_l     vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xload_trk_n      0    trk_l     0    0    sg13_lv_nmos w=2u   l=0.13u ng=1
+xload_trk_p      vdd  trk_l     vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 
-* two comparator clocks, OTA enable and CMFB switches
-xload_strobe_n   0    strobe    0    0    sg13_lv_nmos w=4u  l=0.13u ng=1
-xload_strobe_p   vdd  strobe    vdd  vdd  sg13_lv_pmos w=4u  l=0.13u ng=1
-xload_ota_en_n   0    ota_en    0    0    sg13_lv_nmos w=1u  l=0.13u ng=1
-xload_ota_en_p   vdd  ota_en    vdd  vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
-xload_ck1_n      0    ck1       0    0    sg13_lv_nmos w=2u  l=0.13u ng=1
-xload_ck1_p      vdd  ck1       vdd  vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
-xload_ck2_n      0    ck2       0    0    sg13_lv_nmos w=2u  l=0.13u ng=1
-xload_ck2_p      vdd  ck2       vdd  vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+* comparator clocks, OTA enable and CMFB switches
+xload_strobe_c   0    strobe    0    0    sg13_lv_nmos w=8u   l=0.3u  ng=4
+xload_strobe_n   0    strobe    0    0    sg13_lv_nmos w=1u   l=0.13u ng=1
+xload_strobe_p   vdd  strobe    vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xload_ota_en_n   0    ota_en    0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1
+xload_ota_en_p   vdd  ota_en    vdd  vdd  sg13_lv_pmos w=3.5u l=0.13u ng=2
+xload_ck1_n      0    ck1       0    0    sg13_lv_nmos w=5.5u l=0.13u ng=3
+xload_ck1_p      vdd  ck1       vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xload_ck2_n      0    ck2       0    0    sg13_lv_nmos w=5.5u l=0.13u ng=3
+xload_ck2_p      vdd  ck2       vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ==============================================================================
 * Timing
@@ -95,7 +96,8 @@ xload_ck2_p      vdd  ck2       vdd  vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
 * phase to the pretrack edge of the next one. Each rising edge gets an 8 ns
 * window. A switch opens when its closed-high waveform (complements inverted)
 * falls there and closes when it rises. Any other crossing of a switch
-* waveform counts as a glitch.
+* waveform counts as a glitch. ck1 and ck2 must swap once in every window and
+* never move outside one.
 
 .control
 save clk vdd strobe ck1 ck2 smp_e smp_eb t12cmi_e t12sum_e t3cmi_e t3sum_e
@@ -122,7 +124,12 @@ let bottom_first = none + 1
 let bottom_last  = none
 let plate_open   = none
 let strobe_fall  = none
+let clock_rise   = none
+let ck_rise      = none
+let ck_fall      = none
+let ck_moves     = none
 let glitches     = 0
+let ck_glitches  = 0
 
 let smp_eb_c   = 2 * half - smp_eb
 let smp_lb_c   = 2 * half - smp_lb
@@ -132,13 +139,17 @@ let selp_lb_c  = 2 * half - selp_lb
 let seln_lb_c  = 2 * half - seln_lb
 let selcm_lb_c = 2 * half - selcm_lb
 let strobe_c   = strobe
+let clock      = clk
+let ck1_c      = ck1
+let ck2_c      = ck2
 
-* bottom: 1 for bottom plates; plate: 1 for the C1/C2 top plates; 2 for strobe
-compose bottom values 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
-compose plate  values 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2
+* bottom: 1 for bottom plates
+* kind: 1 for the C1/C2 top plates, 2 strobe, 3 clock, 4 CMFB clocks
+compose bottom values 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0
+compose kind   values 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2 3 4 4
 
 let index = 0
-foreach signal smp_e t12cmi_e t12sum_e t3cmi_e t3sum_e smp_eb_c pre_l trk_l smp_l smp_lb_c b1out_l b1out_lb_c b2out_l b2out_lb_c selp_l selp_lb_c seln_l seln_lb_c selcm_l selcm_lb_c strobe_c
+foreach signal smp_e t12cmi_e t12sum_e t3cmi_e t3sum_e smp_eb_c pre_l trk_l smp_l smp_lb_c b1out_l b1out_lb_c b2out_l b2out_lb_c selp_l selp_lb_c seln_l seln_lb_c selcm_l selcm_lb_c strobe_c clock ck1_c ck2_c
   let wave      = $signal
   let level     = wave gt half
   let n         = length(level)
@@ -155,9 +166,21 @@ foreach signal smp_e t12cmi_e t12sum_e t3cmi_e t3sum_e smp_eb_c pre_l trk_l smp_
         let ic = i1 + 1 - high
       end
       let t = start + step * (ic - 1 + (half - wave[ic-1]) / (wave[ic] - wave[ic-1]))
-      if plate[index] eq 2
+      if kind[index] eq 2
         let strobe_fall[k] = t
-      else
+      end
+      if kind[index] eq 3
+        let clock_rise[k] = t
+      end
+      if kind[index] eq 4
+        let ck_moves[k] = ck_moves[k] + 1
+        if level[i1]
+          let ck_rise[k] = t
+        else
+          let ck_fall[k] = t
+        end
+      end
+      if kind[index] lt 2
         if level[i1]
           if t lt close_first[k]
             let close_first[k] = t
@@ -187,7 +210,7 @@ foreach signal smp_e t12cmi_e t12sum_e t3cmi_e t3sum_e smp_eb_c pre_l trk_l smp_
               let top_last[k] = t
             end
           end
-          if plate[index] eq 1
+          if kind[index] eq 1
             let plate_open[k] = t
           end
         end
@@ -195,8 +218,11 @@ foreach signal smp_e t12cmi_e t12sum_e t3cmi_e t3sum_e smp_eb_c pre_l trk_l smp_
     end
     let k = k + 1
   end
-  if plate[index] ne 2
+  if kind[index] lt 2
     let glitches = glitches + crossings
+  end
+  if kind[index] eq 4
+    let ck_glitches = ck_glitches + crossings
   end
   let index = index + 1
 end
@@ -211,25 +237,32 @@ let late_min_ns  = 1e9 * vecmin(bottom_first - top_last + (1 - both))
 let late_max_ns  = 1e9 * vecmax(bottom_last - top_first - (1 - both))
 let reset_margin_ns = 1e9 * vecmin(strobe_fall - plate_open + (1 - resetting))
 
-* CMFB clock non-overlap at one rising and one falling edge
-let rising  = 10.5n + 50n * (first + 2) - 1n
-let falling = rising + 25n
-meas tran ck2_fall when v(ck2) = $&half fall = 1 td = $&rising
-meas tran ck1_rise when v(ck1) = $&half rise = 1 td = $&rising
-meas tran ck1_fall when v(ck1) = $&half fall = 1 td = $&falling
-meas tran ck2_rise when v(ck2) = $&half rise = 1 td = $&falling
-let ck_gap_min_ns = 1e9 * (ck1_rise - ck2_fall)
-if ck2_rise - ck1_fall lt ck1_rise - ck2_fall
-  let ck_gap_min_ns = 1e9 * (ck2_rise - ck1_fall)
-end
+* An edge where ck1 and ck2 do not swap, or a swap outside the windows,
+* counts as no gap at all.
+let swapped       = (ck_moves eq 2) * (ck_rise gt 0) * (ck_fall gt 0)
+let ck_gap_min_ns = 1e9 * vecmin((ck_rise - ck_fall) * swapped) * (ck_glitches eq 0)
+let ck_gap_max_ns = 1e9 * vecmax(ck_rise - ck_fall)
+let ck_open_ns    = 1e9 * vecmin(ck_fall - clock_rise)
+let ck_close_ns   = 1e9 * vecmax(ck_rise - clock_rise)
+let close_ns      = 1e9 * vecmax(close_last - clock_rise - (1 - switching))
+let ck_swaps      = mean(swapped) * edges
+let ck_edges      = edges
 
 print gap_min_ns
 print gap_max_ns
 print late_min_ns
 print late_max_ns
 print reset_margin_ns
+print close_ns
 print glitches
 print ck_gap_min_ns
+print ck_gap_max_ns
+print ck_open_ns
+print ck_close_ns
+print ck_swaps
+print ck_edges
+print ck_glitches
+rusage time
 .endc
 
 .end

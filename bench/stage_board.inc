@@ -74,4 +74,7 @@ Cldlo  lo  0 3f
 * needs a hint at slow corners. Starting it near its settled level also saves
 * the 0.4-0.7 us start-up that a stage run can't afford.
 .nodeset v(xst.xota.cmfb)=0.25
+* bias_en stays high here, so the CMFB clock counter is given the state that
+* its reset would leave.
+.nodeset v(xpg.count)=1.2 v(xpg.count_b)=0 v(xpg.next)=0 v(xpg.next_b)=1.2 v(ck1)=1.2 v(ck2)=0
 .ic v(xst.xota.cmfb)=0.25
