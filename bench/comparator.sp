@@ -215,6 +215,7 @@ echo "spread_mv = $spread_mv"
 echo "threshold_error_mv = $threshold_error_mv"
 echo "decision_ns = $&decision_ns"
 echo "supply_ua = $supply_ua"
+rusage time
 .endc
 
 .end

@@ -34,11 +34,12 @@ Xladder  vrefp vrefn 0 tapp tapn ref_ladder
 * ==============================================================================
 * Clock
 * ==============================================================================
-* Non-overlapping 20 MHz phases, buffered by kit inverters on the ramped
-* supply: ck1 in the first half of each period, ck2 in the second.
+* Non-overlapping CMFB phases as phase_gen makes them: ck1 and ck2 swap just
+* after every rising edge of the 20 MHz clock, each high for one whole period,
+* buffered by kit inverters on the ramped supply.
 
-Vck1     ck1_src  0  pulse(0 {vdd} 1n  1n 1n 22n {period})
-Vck2     ck2_src  0  pulse(0 {vdd} 26n 1n 1n 22n {period})
+Vck1     ck1_src  0  pulse(0 {vdd} 1n  1n 1n {period - 3n} {2*period})
+Vck2     ck2_src  0  pulse(0 {vdd} {period + 1n} 1n 1n {period - 3n} {2*period})
 Rck1     ck1_src  ck1_in 1k
 Rck2     ck2_src  ck2_in 1k
 Xck1a    ck1_b    ck1_in vdd 0 sg13g2_inv_1
@@ -190,6 +191,7 @@ if failures > 0
   let worst = 99
 end
 echo "settle_us = $&worst"
+rusage time
 .endc
 
 .end

@@ -75,6 +75,7 @@ let small_step_v = small_final - small_before
 let small_error_23ns_pct = 100 * abs(small_at23 - small_final) / abs(small_step_v)
 let small_error_35ns_pct = 100 * abs(small_at35 - small_final) / abs(small_step_v)
 print small_step_v small_error_23ns_pct small_error_35ns_pct
+rusage time
 * without quit, batch mode runs the .tran a second time
 quit
 .endc

@@ -5,11 +5,13 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started.
-Each finding below is kept with its failing case, severity, fix, the test or
-run that covers it, and its state in this release. "Open" means the covering
-test or run does not exist yet, or does not meet its limit; every open finding
-is also a row of signoff/pending.
+The plan was reviewed against the requirements before design work started,
+and the first converter on transistors was reviewed again from a clean-clone
+CI run (DR11 to DR16). A second reading of the plan gave three more cases
+(P1 to P3). Each finding below is kept with its failing case, severity, fix,
+the test or run that covers it, and its state in this release. "Open" means
+the covering test or run does not exist yet, or does not meet its limit; every
+open finding is also a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,92 @@ is also a row of signoff/pending.
      - Noise term for every cycle in the model.
      - adc_model prints the noise floor beside ENOB
      - open (comes with the model)
+   * - DR11
+     - The stage and converter found no operating point at slow_cold and in 4
+       of 8 gain_trim samples, so those rows printed no figure.
+     - serious
+     - Sampling reset in the OTA (outputs to VCM, CMFB node to nbias), trim
+       series node and off units at VCMI, no .nodeset or .ic. The remaining
+       cause was ngspice's homotopy on chains of kit delay cells in phase_gen
+       (design note 2.16): stage benches use the transient operating point
+       alone, converter benches power up from zero supply.
+     - every corner of residue_settle, conversion_corners and
+       model_agreement, and every gain_trim sample, in the CI run
+     - see the README's results for the run
+   * - DR12
+     - gain_trim took the worse of the first-cycle and recurring gains, which
+       differ by 0.30 to 0.40 %; only the recurring gain sets linearity.
+     - serious
+     - gain_trim measures the sampling, first amplify, transfer and recurring
+       gains and the DAC step apart; the row is the recurring gain error.
+     - gain_trim at tt over 8 samples; design note 3.1 for the split's cause
+     - see the README's results for the run
+   * - DR13
+     - The 1 V residue step left 5.3 mV at 35 ns at slow, with a tail that
+       seemed to follow the output common mode.
+     - serious
+     - The waveform and a 0.1 V step traced the tail to the trim array's off
+       switches at VCM (design note 2.15); off units and series node at VCMI,
+       bit switches sized by weight. residue_settle prints the error at 10,
+       15, 23, 35 and 50 ns, the common mode over the step, the low side's
+       cascode and sink Vds and the 0.1 V step; make residue-probe prints the
+       cascode currents and Vds - Vdsat on the schematic. The booster loops'
+       crossovers are printed by ota_loop.
+     - residue_settle at slow and slow_cold on the extracted OTA
+     - see the README's results for the run
+   * - DR14
+     - The whole sign-off would cost about 485 CPU-minutes, more than a
+       2-core machine finishes in CI's 120 minutes.
+     - serious
+     - 200 CPU-minute budget for the whole .ci/run; phase_gen with fewer
+       kit transistors, gain_trim as one transient a sample, shorter stage
+       decks, the transient operating point with 1 ns steps.
+     - the final clean-clone CI run, its wall time and CPU total in the README
+     - see the README's results for the run
+   * - DR15
+     - A threshold pair at +50 and -50 mV passes the comparator row and costs
+       0.40 LSB of DNL at the last decision.
+     - serious
+     - Row comparator_spread holds abs(e_hi - e_lo) to 60 mV over the mismatch
+       samples; the model's DNL with the widest pair comes with the model.
+     - comparator bench, spread_mv over 8 samples at tt
+     - row built; DNL part open (comes with the model)
+   * - DR16
+     - Start-up, idle and the first track after the parked state were not
+       shown with the real sequencer.
+     - minor
+     - CMFB clocks run whenever the bias is on, the idle state is the
+       pre-track state with the sampling reset on, and every first
+       conversion enters through pre-track.
+     - make first-conversion, make idle-conversion, make boot-stress (parked
+       cases 5 and 6), results in design note 4
+     - see design note 4
+   * - P1
+     - The DNL row does not see comparator mismatch, so a converter beyond
+       0.5 LSB can pass.
+     - serious
+     - The model runs its DNL with the widest threshold pair that the spread
+       row allows, including each corner's systematic error.
+     - adc_model (not built yet); the comparator spread row exists
+     - open (comes with the model)
+   * - P2
+     - Nothing keeps the SC CMFB clocked during the start-up wait or while
+       start is low, so the first conversion after idle may start with a
+       wrong common mode.
+     - serious
+     - As DR16: ck1 and ck2 come from the clock whenever the bias is on, and
+       the sampling reset holds the outputs at VCM in idle.
+     - make idle-conversion (start low for 4 us, first code against the
+       next), make first-conversion
+     - see design note 4
+   * - P3
+     - A first conversion that skips pre-track would put the boosted gate
+       against plates at VCM, 1.57 V gate to drain at 1.32 V.
+     - serious
+     - Idle and parked states keep the pre-track gate on, so the plates
+       follow the input, and every first conversion enters through
+       pre-track.
+     - make boot-stress, parked cases 5 and 6 (inputs 0.90 and 0.20 V,
+       plates preset at VCM), at fast
+     - closed for the switch (1.247 V); edge ringing as DR6
+
