@@ -30,7 +30,7 @@ def body():
     stop = FIRST_CHANGE + len(INPUTS) * CONVERSION - 0.3e-6
     return "\n".join([
         input_source("inp", +1), input_source("inn", -1),
-        f".tran 1n {stop:.4g}",
+        f".tran 5n {stop:.4g}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save v(inp) v(inn) v(xdut.trk) " + " ".join(SIGNALS[2:]),

@@ -25,7 +25,7 @@ Vinn   inn_src 0 pwl(0 {0.55-vd1/2} {tc} {0.55-vd1/2} {tc+1n} {0.55-vd2/2} {tc+1
 * ==============================================================================
 * Run
 * ==============================================================================
-.tran 1n 7.45u
+.tran 5n 7.45u
 .meas tran idda avg i(vdda) from=1.3u to=7.3u
 .meas tran iddd avg i(vddd) from=1.3u to=7.3u
 .meas tran power_mw param='-(idda+iddd)*vdd*1e3'
