@@ -39,7 +39,7 @@ Vinn   inn_src 0 0.55
 * cascodes and the range of the four booster outputs during the step, because
 * a cascode that turns off while slewing costs nanoseconds of recovery.
 .options reltol=1e-4
-.tran 0.1n 776n
+.tran 1n 776n
 .save v(outp) v(outn) v(xst.xota.ngatep) v(xst.xota.ngaten) v(xst.xota.pgatep) v(xst.xota.pgaten)
 +     @n.xst.xota.xm8.nsg13_lv_nmos[ids] @n.xst.xota.xm9.nsg13_lv_nmos[ids]
 
