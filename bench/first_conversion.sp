@@ -16,7 +16,7 @@ poicyc first conversion after supply ramp and en rising
 Vinp   inp_src 0 {0.55+vd/2}
 Vinn   inn_src 0 {0.55-vd/2}
 
-.tran 1n 4.8u uic
+.tran 5n 4.8u uic
 .meas tran valid1 when v(valid)={vdd/2} rise=1
 .meas tran valid3 when v(valid)={vdd/2} rise=3
 

@@ -17,7 +17,7 @@ poicyc conversion after a long idle with start low
 Vinp   inp_src 0 {0.55+vd/2}
 Vinn   inn_src 0 {0.55-vd/2}
 
-.tran 1n 6.2u uic
+.tran 5n 6.2u uic
 
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@ poicyc stage, device currents and saturation during the residue step
 .include residue_step.inc
 
 .options reltol=1e-4
-.tran 0.1n 400n
+.tran 1n 400n
 
 .control
 optran 0 0 0 1n 1u 0

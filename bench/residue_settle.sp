@@ -18,7 +18,7 @@ poicyc stage, residue settling after a 1 V differential step
 * of the low side's NMOS cascode and sink, and the range of the four booster
 * outputs.
 .options reltol=1e-4
-.tran 0.1n 527n
+.tran 1n 527n
 
 .control
 optran 0 0 0 1n 1u 0

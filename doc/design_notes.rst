@@ -231,6 +231,47 @@ The sinks then ran 2 % above the replica and the output common mode sat 2.8,
 (operating point of ota_ac). A 6 um replica cascode gives +0.9, -5.4, -0.7 and
 +5.0 mV.
 
+2.18 CMFB clocks inside the settling window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn OTA, residue_settle left 2.76 mV at 35 ns at slow and 1.26 mV
+at slow_cold. The waveform read at slow showed the error at -1.6 mV 28 ns
+after the step, jumping to -7.9 mV at 30 ns and resettling: ck2 closed there,
+25 ns into the phase, and its switched capacitors swung from the outputs to
+VCM, coupling into the outputs through the drawn wiring. On the schematic the
+same edge moved the residue by 9 uV. ck1 and ck2 now swap only in the
+non-overlap after every rising clock edge, each high for a whole period, from
+a kit flip-flop that toggles while the bias is on; the same step then left
+0.127 mV at slow and 0.002 mV at slow_cold (signoff sim, extracted OTA).
+
+2.19 Coupled halves in the first OTA layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout ran both halves' tracks side by side: foldp to foldn coupled
+105 fF, outp to outn 68 fF, ngatep to ngaten 57 fF, and the unity-gain
+frequency at tt fell to 118 MHz. Separate channels for the two halves, a
+double pitch between complementary tracks and a 0.8 um track pitch bring the
+coupling to 13 to 19 fF. One half's wiring was also longer (foldn 72 fF to
+vss against 41 fF for foldp), mended by centring the rows, alternating the
+track depth by row and mirroring the trunks innermost.
+
+2.20 CMFB capacitors far from their switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the CMFB capacitors under the wiring band, 35 to 45 fF sat on the
+switched nodes and 117 fF on cmfb, and ota_startup settled to 0.601 V and
+failed. The capacitors now form a core row beside their switches (11 to 27 fF
+on those nets).
+
+2.21 OTA gain at the hot end with fast devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing of fast devices with 1.08 V and 85 C gave 79.8 dB (ota_ac by hand
+on the deck that signoff wrote, schematic and extracted alike), under the
+80 dB row. The NMOS-side booster's gain set the cascode's output resistance:
+its cascodes and loads at 1 um (widths doubled) give 82.9 dB there on the
+extracted OTA, and 86.3 dB at slow. The crossing is now a row of its own.
+
 3 Open findings
 ---------------
 
