@@ -36,13 +36,13 @@ Cpad   ibias 0 1p
 Vclk   clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 Rclk   clk_src clk 1k
 
-Vt6    t6_src 0 {vdd*tbit6}
-Vt5    t5_src 0 {vdd*tbit5}
-Vt4    t4_src 0 {vdd*tbit4}
-Vt3    t3_src 0 {vdd*tbit3}
-Vt2    t2_src 0 {vdd*tbit2}
-Vt1    t1_src 0 {vdd*tbit1}
-Vt0    t0_src 0 {vdd*tbit0}
+Vt6    t6_src 0 pwl(0 {vdd*tbit6})
+Vt5    t5_src 0 pwl(0 {vdd*tbit5})
+Vt4    t4_src 0 pwl(0 {vdd*tbit4})
+Vt3    t3_src 0 pwl(0 {vdd*tbit3})
+Vt2    t2_src 0 pwl(0 {vdd*tbit2})
+Vt1    t1_src 0 pwl(0 {vdd*tbit1})
+Vt0    t0_src 0 pwl(0 {vdd*tbit0})
 Rt6    t6_src trim6 1k
 Rt5    t5_src trim5 1k
 Rt4    t4_src trim4 1k

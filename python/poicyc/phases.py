@@ -2,7 +2,8 @@
 # phases.py                sequencer outputs for stage benches
 # ------------------------------------------------------------------------------
 # Stage benches stand in for the sequencer with sources that switch as its
-# registers do: 0.3 ns after each rising clock edge, 0.1 ns edges.
+# registers do: 0.3 ns after each rising clock edge, 0.1 ns edges. Input and
+# trim sources move a fixed time after the edge of the slot that changes them.
 
 SIGNALS = ["bias_en", "pre", "trk", "smp", "t12cmi", "t12sum", "t3cmi", "t3sum",
            "b1out", "b2out", "selp", "seln", "selcm", "cmp"]
@@ -21,25 +22,74 @@ PERIOD = 50e-9
 CLOCK_TO_OUTPUT = 0.3e-9
 EDGE = 0.1e-9
 
+# bench sources
+VCM = 0.55
+INPUT_DELAY = 1e-9
+TRIM_DELAY = 10e-9
+SOURCE_EDGE = 1e-9
+TRIM_BITS = 7
+
 
 def edge(slot):
     """Time of the rising clock edge that starts a slot."""
     return FIRST_EDGE + slot * PERIOD
 
 
-def sources(schedule, vdd):
-    """SPICE sources seq_<signal> for a list of phase names, one per clock period."""
+def _check(schedule):
     unknown = [name for name in schedule if name not in ACTIVE]
     if unknown:
         raise ValueError(f"unknown phase {unknown[0]}; phases are {', '.join(ACTIVE)}")
+
+
+def _steps(levels, delay, rise):
+    """PWL points of a level per slot, moving delay after the edge of each slot that changes it."""
+    points = [(0.0, levels[0])]
+    for slot in range(1, len(levels)):
+        if levels[slot] != levels[slot - 1]:
+            start = edge(slot) + delay
+            points += [(start, levels[slot - 1]), (start + rise, levels[slot])]
+    return points
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e9:.2f}n {value:.6g}" for time, value in points)
+
+
+def sources(schedule, vdd):
+    """SPICE sources seq_<signal> for a list of phase names, one per clock period."""
+    _check(schedule)
     lines = []
     for signal in SIGNALS:
         level = [vdd if signal in ACTIVE[name] else 0.0 for name in schedule]
-        points = [(0.0, level[0])]
-        for slot in range(1, len(schedule)):
-            if level[slot] != level[slot - 1]:
-                start = edge(slot) + CLOCK_TO_OUTPUT
-                points += [(start, level[slot - 1]), (start + EDGE, level[slot])]
-        words = " ".join(f"{time * 1e9:.2f}n {value:g}" for time, value in points)
-        lines.append(f"Vseq_{signal} {signal} 0 pwl({words})")
+        lines.append(f"Vseq_{signal} {signal} 0 pwl({pwl(_steps(level, CLOCK_TO_OUTPUT, EDGE))})")
     return "\n".join(lines)
+
+
+def input_sources(levels):
+    """Sources inp_src and inn_src about VCM for a differential input per slot."""
+    lines = []
+    for name, sign in (("inp", 1), ("inn", -1)):
+        points = [(time, VCM + sign * value / 2) for time, value in _steps(levels, INPUT_DELAY, SOURCE_EDGE)]
+        lines.append(f"Vin{name[-1]} {name}_src 0 pwl({pwl(points)})")
+    return "\n".join(lines)
+
+
+def trim_points(schedule, codes, vdd):
+    """PWL points of each trim pin source, for a trim code per slot.
+
+    A code may only change in a slot in which the C1 trim series node is reset
+    (pre or track), because C1 holds charge in every other slot.
+    """
+    _check(schedule)
+    if len(codes) != len(schedule):
+        raise ValueError(f"{len(codes)} trim codes for {len(schedule)} slots")
+    for slot, code in enumerate(codes):
+        if not 0 <= code < 1 << TRIM_BITS or int(code) != code:
+            raise ValueError(f"trim code {code} in slot {slot} is outside 0 to {(1 << TRIM_BITS) - 1}")
+        if slot and code != codes[slot - 1] and "smp" not in ACTIVE[schedule[slot]]:
+            raise ValueError(f"trim code changes in slot {slot} ({schedule[slot]}), where C1 holds charge")
+    found = {}
+    for bit in range(TRIM_BITS):
+        levels = [vdd if int(code) >> bit & 1 else 0.0 for code in codes]
+        found[bit] = _steps(levels, TRIM_DELAY, SOURCE_EDGE)
+    return found

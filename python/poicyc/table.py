@@ -32,7 +32,7 @@ def read_wrdata(path, names):
     if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) < 0):
         raise MeasurementError(f"{path}: non-finite values or time running backwards")
     # a node voltage is written as v(name), a vector made with let as name
-    found = {re.sub(r"^v\((\w+)\)$", r"\1", name).lower(): column for column, name in enumerate(header)}
+    found = {re.sub(r"^v\(([\w.]+)\)$", r"\1", name).lower(): column for column, name in enumerate(header)}
     missing = [name for name in ["time", *names] if name.lower() not in found]
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")

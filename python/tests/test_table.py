@@ -52,3 +52,8 @@ def test_figures_and_need():
         table.need(values, "noise")
     with pytest.raises(table.MeasurementError, match="x"):
         table.need(values, "x")
+
+
+def test_inner_node_voltages_answer_to_their_path(tmp_path):
+    path = write(tmp_path, " time  v(xst.sump)\n 0 0.3\n 1e-9 0.31\n")
+    assert list(table.read_wrdata(path, ["xst.sump"])["xst.sump"]) == [0.3, 0.31]
