@@ -13,8 +13,10 @@ from .table import MeasurementError
 CODES = 128
 NOMINAL_GAIN = 2.0
 
-# C1/C2 step a code near G = 2, from the 0.0247 % gain step of the trim array
+# C1/C2 step a code near G = 2, from the 0.0247 % gain step of the trim array,
+# and the least gain step that the array's 20 % step tolerance allows
 RATIO_STEP = 4.94e-4
+LEAST_STEP_PCT = 0.8 * 0.0247
 
 # plausible ranges; a figure outside one comes from a clipped, swapped or
 # missing residue
@@ -130,9 +132,20 @@ def bracketed(measured):
     return CODES - 1 in measured and measured[CODES - 1] >= NOMINAL_GAIN
 
 
-def next_code(measured):
-    """The next code to measure, or None once the crossing is bracketed or nothing is left to try."""
+def settled(measured):
+    """True once no unmeasured code can be closer to G = 2 than the best one.
+
+    That holds when the crossing is bracketed, or when the best code lies
+    within half the least step of G = 2.
+    """
     if bracketed(measured):
+        return True
+    return abs(best_code(measured)[1]) < LEAST_STEP_PCT / 2
+
+
+def next_code(measured):
+    """The next code to measure, or None once the search has settled or nothing is left to try."""
+    if settled(measured):
         return None
     code = min(max(int(round(predicted_code(measured))), 0), CODES - 1)
     if code not in measured:

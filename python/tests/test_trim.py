@@ -145,3 +145,10 @@ def test_no_codes_fail():
         trim.next_code({})
     with pytest.raises(table.MeasurementError, match="outside"):
         trim.next_code({64: 4.0})
+
+
+def test_search_ends_early_within_half_the_least_step():
+    assert trim.next_code({75: 2.00018}) is None
+    assert trim.next_code({75: 1.99982}) is None
+    assert trim.next_code({75: 2.00022}) == 76
+    assert trim.next_code({75: 1.99978}) == 74
