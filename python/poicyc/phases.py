@@ -55,23 +55,31 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.2f}n {value:.6g}" for time, value in points)
 
 
-def sources(schedule, vdd):
-    """SPICE sources seq_<signal> for a list of phase names, one per clock period."""
+def sequencer_points(schedule, vdd):
+    """{signal: PWL points} of the sequencer outputs for a list of phase names, one per clock period."""
     _check(schedule)
-    lines = []
+    found = {}
     for signal in SIGNALS:
         level = [vdd if signal in ACTIVE[name] else 0.0 for name in schedule]
-        lines.append(f"Vseq_{signal} {signal} 0 pwl({pwl(_steps(level, CLOCK_TO_OUTPUT, EDGE))})")
-    return "\n".join(lines)
+        found[signal] = _steps(level, CLOCK_TO_OUTPUT, EDGE)
+    return found
+
+
+def sources(schedule, vdd):
+    """SPICE sources seq_<signal> for a list of phase names."""
+    return "\n".join(f"Vseq_{signal} {signal} 0 pwl({pwl(points)})"
+                     for signal, points in sequencer_points(schedule, vdd).items())
+
+
+def input_points(levels):
+    """{"inp": points, "inn": points} about VCM for a differential input per slot."""
+    steps = _steps(levels, INPUT_DELAY, SOURCE_EDGE)
+    return {name: [(time, VCM + sign * value / 2) for time, value in steps] for name, sign in (("inp", 1), ("inn", -1))}
 
 
 def input_sources(levels):
-    """Sources inp_src and inn_src about VCM for a differential input per slot."""
-    lines = []
-    for name, sign in (("inp", 1), ("inn", -1)):
-        points = [(time, VCM + sign * value / 2) for time, value in _steps(levels, INPUT_DELAY, SOURCE_EDGE)]
-        lines.append(f"Vin{name[-1]} {name}_src 0 pwl({pwl(points)})")
-    return "\n".join(lines)
+    """Sources inp_src and inn_src for a differential input per slot."""
+    return "\n".join(f"Vin{name[-1]} {name}_src 0 pwl({pwl(points)})" for name, points in input_points(levels).items())
 
 
 def trim_points(schedule, codes, vdd):
