@@ -20,7 +20,7 @@ from poicyc import gains, ngspice, phases, table, trim  # noqa: E402
 
 FILES = ["spice/stage.spice", "bench/stage_board.inc"]
 START_CODE = 64
-SEARCH_LIMIT = 3
+SEARCH_LIMIT = 4
 STOP_AFTER = 0.5e-9
 
 
@@ -52,7 +52,7 @@ def main():
     longest = len(gains.plan([START_CODE] * SEARCH_LIMIT, START_CODE).phases)
     body = [phases.sources(run.phases, vdd), phases.input_sources(run.inputs),
             ".options reltol=1e-4",
-            f".tran 0.5n {(phases.edge(longest) + 2 * STOP_AFTER) * 1e9:.2f}n",
+            f".tran 0.5n {(phases.edge(longest) + 2 * STOP_AFTER) * 1e9:.2f}n uic",
             ".save v(outp) v(outn)"]
     text = ngspice.deck("poicyc stage gains and trim search", settings, FILES, "\n".join(body), folder)
 

@@ -22,8 +22,10 @@ PERIOD = 50e-9
 CLOCK_TO_OUTPUT = 0.3e-9
 EDGE = 0.1e-9
 
-# bench sources
+# bench sources; the board's supplies rise from zero over SUPPLY_RAMP, and
+# the input and trim sources rise with them
 VCM = 0.55
+SUPPLY_RAMP = 20e-9
 INPUT_DELAY = 1e-9
 TRIM_DELAY = 10e-9
 SOURCE_EDGE = 1e-9
@@ -41,9 +43,12 @@ def _check(schedule):
         raise ValueError(f"unknown phase {unknown[0]}; phases are {', '.join(ACTIVE)}")
 
 
-def _steps(levels, delay, rise):
-    """PWL points of a level per slot, moving delay after the edge of each slot that changes it."""
-    points = [(0.0, levels[0])]
+def _steps(levels, delay, rise, start=None):
+    """PWL points of a level per slot, moving delay after the edge of each slot that changes it.
+
+    With start, the source rises from start to the first level over SUPPLY_RAMP.
+    """
+    points = [(0.0, levels[0])] if start is None else [(0.0, start), (SUPPLY_RAMP, levels[0])]
     for slot in range(1, len(levels)):
         if levels[slot] != levels[slot - 1]:
             start = edge(slot) + delay
@@ -73,8 +78,8 @@ def sources(schedule, vdd):
 
 def input_points(levels):
     """{"inp": points, "inn": points} about VCM for a differential input per slot."""
-    steps = _steps(levels, INPUT_DELAY, SOURCE_EDGE)
-    return {name: [(time, VCM + sign * value / 2) for time, value in steps] for name, sign in (("inp", 1), ("inn", -1))}
+    return {name: _steps([VCM + sign * value / 2 for value in levels], INPUT_DELAY, SOURCE_EDGE, start=0.0)
+            for name, sign in (("inp", 1), ("inn", -1))}
 
 
 def input_sources(levels):
@@ -99,5 +104,5 @@ def trim_points(schedule, codes, vdd):
     found = {}
     for bit in range(TRIM_BITS):
         levels = [vdd if int(code) >> bit & 1 else 0.0 for code in codes]
-        found[bit] = _steps(levels, TRIM_DELAY, SOURCE_EDGE)
+        found[bit] = _steps(levels, TRIM_DELAY, SOURCE_EDGE, start=0.0)
     return found

@@ -93,21 +93,36 @@ def dac_step(zero, plus, hold_zero, hold_plus, first_gain):
 # Code search
 # ==============================================================================
 
+def _bracket(measured):
+    """(low, high): the highest code above G = 2 and the lowest at or below it, if low < high."""
+    above = [code for code, gain in measured.items() if gain > NOMINAL_GAIN]
+    below = [code for code, gain in measured.items() if gain <= NOMINAL_GAIN]
+    if above and below and max(above) < min(below):
+        return max(above), min(below)
+    return None
+
+
+def _nearest(measured):
+    return min(measured, key=lambda code: (abs(measured[code] - NOMINAL_GAIN), code))
+
+
 def predicted_code(measured):
     """Code at which G = 2, from {code: recurring gain}.
 
-    One code uses the design's step. Two or more fit a line in 1/(G - 1)
-    through the two codes nearest the crossing.
+    Inside a bracket this is the line in 1/(G - 1) through its two ends,
+    otherwise the design's step from the code nearest G = 2. A two-point line
+    outside a bracket would take the step across a major carry, which can be
+    a fraction of the design's, and overshoot.
     """
     if not measured:
         raise MeasurementError("no codes were measured")
     for code, gain in measured.items():
         _within(f"recurring gain at code {code}", gain, RECURRING_RANGE)
-    if len(measured) == 1:
-        (code, gain), = measured.items()
-        return code + (1 - 1 / (gain - 1)) / RATIO_STEP
-    nearest = sorted(measured, key=lambda code: (abs(measured[code] - NOMINAL_GAIN), code))[:2]
-    return fitted_code({code: measured[code] for code in nearest})
+    span = _bracket(measured)
+    if span:
+        return fitted_code({code: measured[code] for code in span})
+    code = _nearest(measured)
+    return code + (1 - 1 / (measured[code] - 1)) / RATIO_STEP
 
 
 def fitted_code(gains):
@@ -133,10 +148,11 @@ def bracketed(measured):
 
 
 def settled(measured):
-    """True once no unmeasured code can be closer to G = 2 than the best one.
+    """True once the crossing of G = 2 is bracketed by neighbouring codes, or the
+    best code lies within half the array's least step of G = 2.
 
-    That holds when the crossing is bracketed, or when the best code lies
-    within half the least step of G = 2.
+    No neighbour can beat such a code while every step keeps its 20 %
+    tolerance; a major carry outside it can leave a neighbour slightly closer.
     """
     if bracketed(measured):
         return True
@@ -147,13 +163,17 @@ def next_code(measured):
     """The next code to measure, or None once the search has settled or nothing is left to try."""
     if settled(measured):
         return None
-    code = min(max(int(round(predicted_code(measured))), 0), CODES - 1)
-    if code not in measured:
-        return code
-    side = code + (1 if measured[code] > NOMINAL_GAIN else -1)
-    if 0 <= side < CODES and side not in measured:
-        return side
-    return None
+    guess = int(round(predicted_code(measured)))
+    span = _bracket(measured)
+    if span:
+        return min(max(guess, span[0] + 1), span[1] - 1)
+    nearest = _nearest(measured)
+    direction = 1 if measured[nearest] > NOMINAL_GAIN else -1
+    if (guess - nearest) * direction <= 0:
+        guess = nearest + direction
+    while guess in measured:
+        guess += direction
+    return guess if 0 <= guess < CODES else None
 
 
 def best_code(measured):

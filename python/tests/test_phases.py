@@ -39,15 +39,16 @@ def test_unknown_phase_fails():
 
 def test_input_moves_after_the_edge_of_its_slot():
     text = phases.input_sources([0.1, 0.1, -0.45])
-    assert source_line(text, "Vinp") == "Vinp inp_src 0 pwl(0.00n 0.6 126.00n 0.6 127.00n 0.325)"
-    assert source_line(text, "Vinn") == "Vinn inn_src 0 pwl(0.00n 0.5 126.00n 0.5 127.00n 0.775)"
+    assert source_line(text, "Vinp") == "Vinp inp_src 0 pwl(0.00n 0 20.00n 0.6 126.00n 0.6 127.00n 0.325)"
+    assert source_line(text, "Vinn") == "Vinn inn_src 0 pwl(0.00n 0 20.00n 0.5 126.00n 0.5 127.00n 0.775)"
 
 
 def test_trim_moves_only_in_track():
     points = phases.trim_points(["pre", "hold", "track", "hold"], [64, 64, 3, 3], 1.2)
-    assert points[6] == [(0.0, 1.2), (phases.edge(2) + 10e-9, 1.2), (phases.edge(2) + 11e-9, 0.0)]
-    assert points[0] == [(0.0, 0.0), (phases.edge(2) + 10e-9, 0.0), (phases.edge(2) + 11e-9, 1.2)]
-    assert points[2] == [(0.0, 0.0)]
+    ramp = [(0.0, 0.0), (20e-9, 1.2)]
+    assert points[6] == ramp + [(phases.edge(2) + 10e-9, 1.2), (phases.edge(2) + 11e-9, 0.0)]
+    assert points[0] == [(0.0, 0.0), (20e-9, 0.0), (phases.edge(2) + 10e-9, 0.0), (phases.edge(2) + 11e-9, 1.2)]
+    assert points[2] == [(0.0, 0.0), (20e-9, 0.0)]
     with pytest.raises(ValueError, match="holds charge"):
         phases.trim_points(["track", "hold", "amp0"], [64, 64, 65], 1.2)
     with pytest.raises(ValueError, match="outside"):

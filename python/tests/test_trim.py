@@ -152,3 +152,25 @@ def test_search_ends_early_within_half_the_least_step():
     assert trim.next_code({75: 1.99982}) is None
     assert trim.next_code({75: 2.00022}) == 76
     assert trim.next_code({75: 1.99978}) == 74
+
+
+def carry_short(code, fixed=242.0, shortfall=0.65):
+    """An array whose 64-unit bit is shortfall units small, as at a major carry."""
+    return 1 + C2 / (fixed + STEP * (code - shortfall * (code >= 64)))
+
+
+def test_search_across_a_short_major_carry():
+    for fixed in (242.2, 242.4, 243.2, 240.5):
+        measured = {64: carry_short(64, fixed)}
+        while (code := trim.next_code(measured)) is not None:
+            measured[code] = carry_short(code, fixed)
+            assert len(measured) <= 4
+        best, error = trim.best_code(measured)
+        assert trim.bracketed(measured) or abs(error) < trim.LEAST_STEP_PCT / 2
+        assert abs(error) < 0.0125
+
+
+def test_bracket_is_narrowed_inside():
+    measured = gains((59, 64), 242.5)
+    assert 59 < trim.next_code(measured) < 64
+    assert trim.predicted_code(measured) == pytest.approx(crossing(242.5), abs=1e-6)
