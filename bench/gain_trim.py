@@ -86,6 +86,7 @@ def main():
     for code, gain in sorted(measured.items()):
         print(f"gain_recurring_{code} = {gain:.6f}")
     print(f"start_code = {START_CODE}")
+    print(f"codes_searched = {len(measured)}")
     print(f"fitted_code = {trim.predicted_code(measured):.2f}")
     print(f"trim_code = {chosen}")
     print(f"trim_bracketed = {int(trim.bracketed(measured))}")

@@ -7,9 +7,11 @@ import numpy
 from . import phases, trim
 from .table import MeasurementError
 
-# The bootstrap capacitor is charged in this idle slot after the operating
-# point, before the first track.
-LEAD = ["pre"]
+# Idle slots after the supplies have risen. The OTA outputs reach about
+# 0.78 V 100 ns into the run and settle within 3 mV of their level by 250 ns
+# (tt, schematic and extracted), and a conversion that starts earlier comes
+# out up to 1.5 % off in gain.
+LEAD = ["pre"] * 5
 
 SAMPLING = [0.1, 0.25, 0.45]
 FIRST = ["track", "hold", "amp0", "xfr"]

@@ -169,6 +169,7 @@ def next_code(measured):
         return min(max(guess, span[0] + 1), span[1] - 1)
     nearest = _nearest(measured)
     direction = 1 if measured[nearest] > NOMINAL_GAIN else -1
+    guess = min(max(guess, 0), CODES - 1)
     if (guess - nearest) * direction <= 0:
         guess = nearest + direction
     while guess in measured:

@@ -54,7 +54,7 @@ def waveform(run, swap=False, slots=None):
 
 def test_plan_puts_the_search_first_and_moves_the_code_in_track():
     run = gains.plan([64, 61], 62)
-    assert run.phases[:2] == ["pre", "track"]
+    assert run.phases[:len(gains.LEAD) + 1] == ["pre"] * len(gains.LEAD) + ["track"]
     assert run.names[:2] == ["code0", "code1"]
     assert run.codes[run.start["code1"]] == 61
     assert run.codes[run.start["sp0.1"]] == 62

@@ -174,3 +174,8 @@ def test_bracket_is_narrowed_inside():
     measured = gains((59, 64), 242.5)
     assert 59 < trim.next_code(measured) < 64
     assert trim.predicted_code(measured) == pytest.approx(crossing(242.5), abs=1e-6)
+
+
+def test_prediction_beyond_the_range_takes_the_end_code():
+    assert trim.next_code({64: 1.9689}) == 0
+    assert trim.next_code({64: 2.035}) == 127
