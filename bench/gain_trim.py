@@ -1,87 +1,106 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# gain_trim.py             interstage gain and trim code search
+# gain_trim.py             stage gains and trim code search
 # ------------------------------------------------------------------------------
-# Each point converts +-0.1 V through hold, two amplify and two transfer phases
-# with every decision 0. The first-cycle gain is the step of the first
-# transfer output over the input step, the recurring gain that of the second
-# transfer output over the first. Transfer outputs are what C1 and C2 sample.
+# One transient a sample. Conversions with d = 0 throughout give the
+# recurring gain at the start code and then at the codes that the search
+# asks for, the trim pins being moved while the C1 trim series node is reset
+# in track. A block of conversions at the chosen code then gives the
+# sampling, first amplify, transfer and DAC figures. ngspice is stopped after
+# each search conversion, so the next code follows from the residues so far.
 
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from poicyc import ngspice, phases, table, trim  # noqa: E402
+from poicyc import gains, ngspice, phases, table, trim  # noqa: E402
 
-SCHEDULE = ["pre", "track", "track", "hold", "amp0", "xfr", "amp0", "xfr"]
-INPUT = 0.1
-FIT_CODES = [0, 64, 127]
 FILES = ["spice/stage.spice", "bench/stage_board.inc"]
+START_CODE = 64
+SEARCH_LIMIT = 4
+STOP_AFTER = 0.5e-9
 
 
-def name(code, sign):
-    return f"{code}_{'p' if sign > 0 else 'm'}"
+def alter(source, points):
+    words = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return f"alter @{source}[pwl] = [ {words} ]"
 
 
-def body(points, vdd):
-    first = phases.edge(6) - 0.5e-9
-    second = phases.edge(8) - 0.5e-9
-    lines = [phases.sources(SCHEDULE, vdd),
-             ".param vin_d = 0",
-             "Vinp inp_src 0 {0.55 + vin_d/2}",
-             "Vinn inn_src 0 {0.55 - vin_d/2}",
-             ".options reltol=1e-4",
-             f".tran 0.5n {phases.edge(8) + 1e-9:.4g}",
-             ".control",
-             "save v(outp) v(outn)"]
-    for code, sign in points:
-        lines += [f"alterparam trim_code = {code}", f"alterparam vin_d = {sign * INPUT}", "reset", "run",
-                  "let residue = v(outp) - v(outn)",
-                  f"meas tran x1_{name(code, sign)} find residue at={first:.5g}",
-                  f"meas tran x2_{name(code, sign)} find residue at={second:.5g}"]
-    # without quit, batch mode runs the .tran once more after the control block
-    return "\n".join(lines + ["quit", ".endc"])
+def schedule_sources(run, vdd):
+    """Commands that set every sequencer, input and trim source to a plan.
 
-
-def gains(settings, folder, codes, label):
-    """{code: (first-cycle gain, recurring gain)}, and the CPU seconds."""
-    points = [(code, sign) for code in codes for sign in (-1, 1)]
-    text = ngspice.deck(f"poicyc stage gain, {label}", settings, FILES, body(points, float(settings["vdd"])), folder)
-    log, seconds = ngspice.run(text, folder, label, minutes=60)
-    values = table.figures(log)
-    found = {}
-    for code in codes:
-        x1m, x1p, x2m, x2p = table.need(values, *(f"x{cycle}_{name(code, sign)}" for cycle in (1, 2) for sign in (-1, 1)))
-        if abs(x1p - x1m) < INPUT:
-            raise table.MeasurementError(f"code {code}: the first residue moved {x1p - x1m:.3g} V for a {2 * INPUT} V input step")
-        found[code] = ((x1p - x1m) / (2 * INPUT), (x2p - x2m) / (x1p - x1m))
-    return found, seconds
+    The plans of one run share the slots already simulated, so only the
+    sources' future moves.
+    """
+    commands = [alter(f"vseq_{signal}", points) for signal, points in phases.sequencer_points(run.phases, vdd).items()]
+    commands += [alter(f"vin{name[-1]}", points) for name, points in phases.input_points(run.inputs).items()]
+    commands += [alter(f"vt{bit}", points) for bit, points in phases.trim_points(run.phases, run.codes, vdd).items()]
+    return commands
 
 
 def main():
     settings = ngspice.environment()
     folder = Path(settings["dir"])
-    fitted, seconds = gains(settings, folder, FIT_CODES, "fit")
-    centre = trim.fitted_code({code: sum(pair) / 2 for code, pair in fitted.items()})
-    search, more = gains(settings, folder, trim.neighbours(centre), "search")
-    code, error = trim.best_code(search)
+    vdd = float(settings["vdd"])
 
-    for code_seen, (first, recurring) in sorted((fitted | search).items()):
-        print(f"gain_first_{code_seen} = {first:.6f}")
-        print(f"gain_recurring_{code_seen} = {recurring:.6f}")
-    first, recurring = search[code]
-    print(f"fitted_code = {centre:.2f}")
-    print(f"trim_code = {code}")
-    print(f"gain_first = {first:.6f}")
-    print(f"gain_recurring = {recurring:.6f}")
-    print(f"gain_split_pct = {trim.gain_error_pct(first) - trim.gain_error_pct(recurring):.5f}")
+    # the deck starts with one search conversion; the transient is long enough for all
+    searched = [START_CODE]
+    run = gains.plan(searched, START_CODE)
+    longest = len(gains.plan([START_CODE] * SEARCH_LIMIT, START_CODE).phases)
+    body = [phases.sources(run.phases, vdd), phases.input_sources(run.inputs),
+            ".options reltol=1e-4",
+            f".tran 0.5n {(phases.edge(longest) + 2 * STOP_AFTER) * 1e9:.2f}n",
+            ".save v(outp) v(outn)"]
+    text = ngspice.deck("poicyc stage gains and trim search", settings, FILES, "\n".join(body), folder)
+
+    session = ngspice.Session(text, folder, "gain_trim", minutes=60)
+    try:
+        # the transient operating point alone, as in the other stage benches
+        session.send("optran 0 0 0 1n 1u 0")
+        measured = {}
+        while True:
+            session.send(*schedule_sources(run, vdd))
+            name = f"code{len(searched) - 1}"
+            session.advance(phases.edge(run.end(name)) + STOP_AFTER)
+            measured[searched[-1]] = gains.recurring(run, session.table(["outp", "outn"]), name)
+            code = trim.next_code(measured) if len(searched) < SEARCH_LIMIT else None
+            if code is None:
+                break
+            searched.append(code)
+            run = gains.plan(searched, code)
+        chosen, error = trim.best_code(measured)
+        run = gains.plan(searched, chosen)
+        session.send(*schedule_sources(run, vdd))
+        simulated = phases.edge(len(run.phases))
+        session.advance(simulated)
+        block = gains.block_figures(run, session.table(["outp", "outn"]))
+    finally:
+        seconds = session.close()
+
+    for amplitude, gain in block["sampling"].items():
+        print(f"gain_sampling_{round(amplitude * 1000)}mv = {gain:.6f}")
+    print(f"gain_sampling = {numpy.mean(list(block['sampling'].values())):.6f}")
+    for name in ("gain_sampling_spread_pct", "gain_amplify_first", "gain_transfer", "gain_first", "dac_step_v"):
+        print(f"{name} = {block[name]:.6f}")
+    for code, gain in sorted(measured.items()):
+        print(f"gain_recurring_{code} = {gain:.6f}")
+    print(f"start_code = {START_CODE}")
+    print(f"codes_searched = {len(measured)}")
+    print(f"fitted_code = {trim.predicted_code(measured):.2f}")
+    print(f"trim_code = {chosen}")
+    print(f"trim_bracketed = {int(trim.bracketed(measured))}")
+    print(f"gain_recurring = {measured[chosen]:.6f}")
+    print(f"gain_split_pct = {(block['gain_first'] / measured[chosen] - 1) * 100:.5f}")
     print(f"gain_error_pct = {error:.5f}")
-    print(f"cpu_s = {seconds + more:.1f}")
+    print(f"simulated_ns = {simulated * 1e9:.0f}")
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except table.MeasurementError as error:
+    except (table.MeasurementError, ValueError) as error:
         sys.exit(f"gain_trim.py: {error}")

@@ -365,3 +365,31 @@ The gap at fast clears 0.5 ns by 6 ps. The bottom-plate switches open 0.70 to
 0.5 ns of the plan, because the delay line moves 2.2 times from fast to slow.
 Switches close 2.2 ns after the clock edge at tt and 3.4 ns at slow, 0.4 ns
 over the 3 ns that the settling budget allows for non-overlap and drivers.
+
+4.5 Crossings of the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once by hand in ngspice on the deck that
+`signoff sim` wrote at the nearest corner, with the model sections, supply
+and temperature of the crossing put in its header. ss at 1.08 V and -20 C is
+the slow_cold corner of the rows. The OTA figures are from the drawn OTA
+after extraction, with the NMOS-side booster of design note 2.21; the
+comparator ran without mismatch, and the comparator, boot switch and phase
+generator as schematics.
+
+=========================  ========  =======  ==========  ========  ==========
+Crossing                   OTA gain  OTA UGF  comparator  boot Ron  least gap
+                           dB        MHz      spread mV   max Ohm   ns
+=========================  ========  =======  ==========  ========  ==========
+ff, 1.08 V, 85 C, bcs      82.95     107.2    1.67        708       0.819
+ss, 1.08 V, 85 C, bcs      84.22     107.2    0.08        882       1.191
+ff, 1.32 V, -20 C, wcs     92.81     135.3    1.90        403       0.530
+=========================  ========  =======  ==========  ========  ==========
+
+Every comparator decision at 1 mV overdrive took under 3.1 ns, every boosted
+switch settled its track within 0.01 mV, and the phase generator kept its
+gaps between 0.53 and 1.89 ns, its comparator reset 0.65 ns or more after the
+top plates and its CMFB clock gaps between 0.70 and 1.69 ns, with no glitch.
+Before the booster change the first crossing gave 79.8 dB, under the gain
+row, and it is now a row of its own (ota_dc_gain_fast_hot_low_supply). The
+stage was not run at the crossings.

@@ -62,3 +62,8 @@ def test_analysis_seconds_takes_the_last_report():
 def test_missing_analysis_time_fails():
     with pytest.raises(table.MeasurementError, match="rusage time"):
         table.analysis_seconds("x = 1\n")
+
+
+def test_inner_node_voltages_answer_to_their_path(tmp_path):
+    path = write(tmp_path, " time  v(xst.sump)\n 0 0.3\n 1e-9 0.31\n")
+    assert list(table.read_wrdata(path, ["xst.sump"])["xst.sump"]) == [0.3, 0.31]
