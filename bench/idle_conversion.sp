@@ -29,6 +29,7 @@ let vin = v(inp) - v(inn)
 let trk = v(xdut.trk)
 wrdata conversions.txt vin trk v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)
 +      v(data4) v(data3) v(data2) v(data1) v(data0)
+rusage time
 * without quit, batch mode runs the .tran a second time
 quit
 .endc

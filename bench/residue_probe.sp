@@ -30,5 +30,6 @@ let cascode_n_min_ua = cas_n_min * 1e6
 let cascode_margin_mv = cas_margin * 1e3
 let sink_margin_mv = snk_margin * 1e3
 print cascode_p_min_ua cascode_n_min_ua cascode_margin_mv sink_margin_mv
+rusage time
 quit
 .endc
