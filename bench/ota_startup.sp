@@ -2,9 +2,10 @@ OTA start-up after supply ramp and enable, outputs preset at either rail
 * ------------------------------------------------------------------------------
 * ota_startup.sp           OTA bias and common-mode start-up
 * ------------------------------------------------------------------------------
-* The stage is parked around the OTA (outputs shorted, summing nodes at VCMI,
-* bottom plates at VCM). Two runs hold the outputs at vdd and at vss until en
-* rises; the common-mode feedback runs on a 20 MHz clock from t = 0.
+* The stage is parked around the OTA (outputs shorted and reset to VCM,
+* summing nodes at VCMI, bottom plates at VCM). Two runs hold the outputs at
+* vdd and at vss until en rises; the common-mode feedback is clocked from
+* t = 0 as phase_gen clocks it.
 
 .param ramp   = 100n
 .param t_en   = 150n
@@ -67,10 +68,11 @@ Cwoutn   outn     0  8f
 Cwsmpp   smpp     0  5f
 Cwsmpn   smpn     0  5f
 
-* park drives: smp, t12cmi, t3cmi and selcm high, trim code 64. The OTA's own
-* sampling reset stays off, so its common-mode feedback starts from the rail
-* unaided, which is harder than in the stage.
-Rrst      0    rst      1k
+* park drives: smp, t12cmi, t3cmi and selcm high, trim code 64. The OTA's
+* sampling reset is on, as smp_e holds it in the stage whenever the sequencer
+* is reset, parked or waiting, so the presets only have to be pulled back to
+* VCM while the bias starts.
+Rrst      vdd  rst      1k
 Rsmp_e    vdd  smp_e    1k
 Rsmp_l    vdd  smp_l    1k
 Rt12cmi   vdd  t12cmi   1k

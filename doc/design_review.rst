@@ -37,9 +37,9 @@ open finding is also a row of signoff/pending.
      - serious
      - C1 step 0.05 % over 6.4 % (gain 0.025 % over +-1.6 %), series cap
        17 fF, C1 fixed part 242 fF, fit in 1/C1 and search around the fit.
-     - gain_trim prints the gains at codes 0, 64 and 127 and at the chosen
-       code and its neighbours
-     - covered
+     - gain_trim prints the recurring gain at each code it searches and the
+       chosen code
+     - closed
    * - DR3
      - Comparator reset at the transfer sampling instant returns a charge
        proportional to r_k to C1 and C2.
@@ -60,15 +60,16 @@ open finding is also a row of signoff/pending.
        sized for the loop.
      - ota_loop with the real mdac in hold, transfer and amplify at codes 0,
        64 and 127, at every corner
-     - covered
+     - closed (row ota_phase_margin)
    * - DR5
      - With sinks of 150 uA against a 160 uA tail, a cascode turns off while
        slewing and recovery adds 2-3 ns.
      - serious
      - Tail 160 uA, sources 120 uA, sinks 200 uA.
-     - residue_settle prints the least NMOS cascode current and the booster
-       output range during the 1 V step, at slow and slow_cold
-     - covered
+     - make residue-probe prints the least NMOS cascode current, and
+       residue_settle the booster output range, during the 1 V step at slow
+       and slow_cold
+     - see design note 4
    * - DR6
      - At 1.32 V the boosted gate meets plates left at the last residue,
        1.4-1.7 V gate to drain.
@@ -86,20 +87,21 @@ open finding is also a row of signoff/pending.
        rising; valid low until the first whole conversion.
      - Icarus test of the wait; make first-conversion (supply ramp and en
        rising on transistors), result in design note 4
-     - covered
+     - closed
    * - DR8
      - The trim series node has no DC path, so the stage .op is singular.
      - minor
-     - NMOS reset of that node to VCM during track.
-     - every stage and converter bench starts from a plain .op
-     - covered
+     - NMOS reset of that node during track (now at VCMI, design note 1.3).
+     - .op of the stage with static switch drives, no convergence aid, at
+       slow_cold (design note 2.16); the benches' start as DR11
+     - closed
    * - DR9
      - The plan's benches did not fit the CI time.
      - serious
      - 180 CPU-minute budget, conversion timed first, six conversions in
        adc_typical, faults on short benches, CPU seconds printed.
      - whole CI run; wall time and bench CPU seconds in the README
-     - covered
+     - superseded by DR14
    * - DR10
      - Noise is about 0.28 mV, not 0.2 mV.
      - minor

@@ -190,7 +190,7 @@ def plan():
         *split_rows("pmos", "tail", [("M2", "M3")], 2, well="tail"),
         *split_rows("nmos", "vss", [("M4", "M5"), ("M6", "M7")], 3),
         Row("nmos", "vss", interleave([("M8", "M9")], 1, 0)),
-        Row("nmos", "vss", ["MR1", "MS1", "MS7", "MS11", "MS5", "MD3", "MR5", "MS6", "MS12", "MS9", "MS3", "MR3"], even=False),
+        Row("nmos", "vss", [*chain("MR1"), "MS1", "MS7", "MS11", "MS5", "MD3", "MR5", "MS6", "MS12", "MS9", "MS3", *chain("MR3")], even=False),
         Row("cmim", "vss", ["C3", "C1", "C2", "C4"], dummies=False),
         Row("rppd", "vss", ["RS3", "RS1", "RS2", "RS4"]),
         Row("pmos", "vdd", chain("MR2", "MS2", "MS8", "MS10", "MS4", "MR4"), even=False),

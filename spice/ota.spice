@@ -65,8 +65,8 @@ XMI3  ck1_b  ck1    vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1    $ drives t
 XMI4  ck1_b  ck1    vdd    vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1
 XMI5  ck2_b  ck2    vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XMI6  ck2_b  ck2    vdd    vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1
-XMI7  rst_b  rst    vss    vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
-XMI8  rst_b  rst    vdd    vdd   sg13_lv_pmos  w=1u   l=0.13u ng=1
+XMI7  rst_b  rst    vss    vss   sg13_lv_nmos  w=1u   l=0.13u ng=1
+XMI8  rst_b  rst    vdd    vdd   sg13_lv_pmos  w=2u   l=0.13u ng=1
 
 * bias input and gate line
 XMB1  ibias  ibias  vdd    vdd   sg13_lv_pmos  w=20u  l=0.5u  ng=2    $ 10 uA at 0.5 uA/um, the pbias unit
@@ -154,11 +154,14 @@ XMS12 cmswn  ck2    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1
 * sampling reset
 * While rst is high (pre-track, track, idle and parked) the outputs sit at vcm
 * and cmfb at nbias, which charges the sense caps to exactly vcm - nbias and
-* gives both nodes a DC path, so the operating point needs no hint.
-XMR1  outp   rst    vcm    vss   sg13_lv_nmos  w=2u   l=0.13u ng=1    $ outputs shorted too, two in parallel
-XMR2  outp   rst_b  vcm    vdd   sg13_lv_pmos  w=4u   l=0.13u ng=2
-XMR3  outn   rst    vcm    vss   sg13_lv_nmos  w=2u   l=0.13u ng=1
-XMR4  outn   rst_b  vcm    vdd   sg13_lv_pmos  w=4u   l=0.13u ng=2
+* gives both nodes a DC path, so the operating point needs no hint. The
+* sources' and sinks' mismatch current then flows through the output gates,
+* which are wide for it: 2/4 um gates left the outputs 49 mV high at
+* slow_cold.
+XMR1  outp   rst    vcm    vss   sg13_lv_nmos  w=8u   l=0.13u ng=4    $ 4 kOhm at slow_cold mid-rail; outputs shorted too
+XMR2  outp   rst_b  vcm    vdd   sg13_lv_pmos  w=16u  l=0.13u ng=8
+XMR3  outn   rst    vcm    vss   sg13_lv_nmos  w=8u   l=0.13u ng=4
+XMR4  outn   rst_b  vcm    vdd   sg13_lv_pmos  w=16u  l=0.13u ng=8
 XMR5  cmfb   rst    nbias  vss   sg13_lv_nmos  w=0.5u l=0.13u ng=1    $ 0.25 V node, small for low injection
 
 .ends ota

@@ -16,16 +16,18 @@
 * and closes once settled has risen (tap_close to the falling edge). The taps
 * fall well after settled does, because a loop that sees its tap and settled
 * high together closes whatever its input. The sequencer outputs only have to
-* settle before tap_top.
+* settle before tap_top. The clock pin is buffered once, because without the
+* buffer a fast-corner run stopped with 'timestep too small' on clk.
 
-xdelay_top        tap_top        clk                                   vdd vss sg13g2_dlygate4sd3_1
+xclock            clock          clk                                   vdd vss sg13g2_buf_1
+xdelay_top        tap_top        clock                                 vdd vss sg13g2_dlygate4sd3_1
 xdelay_bottom     tap_bottom     tap_top                               vdd vss sg13g2_buf_4
 xdelay_close      delay_close    tap_bottom                            vdd vss sg13g2_dlygate4sd3_1
 xdelay_settle     delay_settle   delay_close                           vdd vss sg13g2_dlygate4sd2_1
 xdelay_last       tap_close      delay_settle                          vdd vss sg13g2_buf_1
 
 xbottom_window    bottom_window  tap_bottom                            vdd vss sg13g2_inv_1
-xsettled_b        settled_b      clk            tap_close              vdd vss sg13g2_nand2_1
+xsettled_b        settled_b      clock          tap_close              vdd vss sg13g2_nand2_1
 xsettled          settled        settled_b                             vdd vss sg13g2_inv_2
 
 * ==============================================================================
@@ -145,6 +147,7 @@ xota_en           ota_en         bias_en                               vdd vss s
 * ==============================================================================
 
 Cw_clk            clk            vss  3f
+Cw_clock          clock          vss  5f
 Cw_tap_top        tap_top        vss  8f
 Cw_tap_bottom     tap_bottom     vss  10f
 Cw_settled        settled        vss  8f

@@ -78,16 +78,18 @@ are about half of every converter simulation.
 
 Two commands set up and run the project on a machine with the chip tools
 (ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT,
-Python 3 with NumPy and pytest, and `signoff`):
+KLayout's Python module in $PYTHON_EXE, Python 3 with NumPy and pytest, and
+`signoff`):
 
-    make demo     # a few conversions at typical on transistors, printing input and code
-    make test     # what CI runs: RTL test, Python tests, then signoff run on signoff/poicyc.toml
+    make demo     # six conversions at typical on transistors, printing input and code
+    make test     # what CI runs: RTL test, Python tests, then signoff on both configurations
 
-`.ci/run` installs the Python packages and calls `make test`. Other targets are
-`make sim BENCH=name CORNER=tt` for one bench at one corner,
-`make boot-stress` and `make first-conversion`. `make layout` writes the drawn
-OTA core to build/layout/ota.gds, and `make layout-png` draws
-doc/ota_layout.png from it.
+`.ci/run` installs the Python packages and calls `make test`. Other targets
+are `make sim BENCH=name CORNER=tt` for one bench at one corner,
+`make layout` (the drawn OTA core in build/layout/ota.gds), `make layout-png`
+(doc/ota_layout.png from it), and the runs outside the rows: `make
+boot-stress`, `make first-conversion`, `make idle-conversion`, `make
+residue-probe` and `make phase-gen`.
 
 ## Sign-off
 
