@@ -143,11 +143,16 @@ small'. The boards now carry 1 pF of pad capacitance on that pin.
 2.10 Simulation time
 ~~~~~~~~~~~~~~~~~~~~
 
-A time step argument of 0.2 ns caps ngspice's step at 0.2 ns, so a converter
-run took at least five points a nanosecond. The converter decks now use 1 ns.
-reltol of 1e-3 moved the first-cycle gain by 0.1 % against 1e-4, and 1e-5
-moved it by 0.02 % more (code 64, tt, gain_trim deck run by hand with a plain
-transmission gate in place of the bootstrapped switch), so the gain
+A time step argument caps ngspice's step, so `.tran 0.1n` forced 7,760 of the
+11,180 accepted points of residue_settle at tt, where the matrix load took
+85 % of 286 seconds (ngspice acct and rusage). The stage decks now cap the
+step at 1 ns and the converter decks at 5 ns: residue_settle at slow moved
+from 5.2971 to 5.2790 mV at 35 ns and from 334 to 209 CPU seconds, and
+adc_typical at tt gave the same six codes in 1,806 against 1,904 CPU seconds
+(both on the circuit of that time). In a converter run 45 % of the time
+points fall within 3 ns after the rising clock edge and 30 % at the falling
+edge, and the 24-clock wait costs almost as much a clock as converting.
+reltol of 1e-3 moved the first-cycle gain by 0.1 % against 1e-4, so the gain
 and settling benches keep 1e-4 and the converter decks run at the default.
 
 2.11 Comparator kickback through the source
@@ -184,11 +189,22 @@ release only one inverter behind, the floating bottom plate was pulled to
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first phase generator used latches (528 transistors) and took twice the
-simulation time. It now uses nand2/o21ai state loops timed from one shared
-delay line (336 transistors). Openings timed from the sequencer's own output
-edge could not track the corner, and are timed from the delay line too. The
-switching windows rise at the falling clock edge, so that nothing has to move
-with the sequencer's outputs at the rising edge.
+simulation time; the second, of nand2/o21ai state loops on one delay line,
+had 336. Its bench loaded b1out and b2out with 4 to 6 um of gate where the
+stage puts 72/144 um and 48/96 um, and with the real loads that generator
+failed both gap rows (0.18 ns at fast, 2.16 ns at slow). The present one keeps
+each switch state in a two-gate loop (an a21oi and a nor2), gives the wide
+b1out and b2out drives a second loop gate for the other polarity, and takes
+the comparator strobe from the b2out state: 274 transistors with the CMFB
+clock counter of design note 2.18 and the clock buffer. Three
+failures were met on the way. A first loop form glitched 143 times at the
+falling edge, because its hold and follow inputs came from two gates that
+both switch on that edge; the loops now take the delay-line taps, which fall
+well after settled. The wide drivers added 0.1 to 0.2 ns of skew and the
+largest gap reached 2.4 ns at slow, mended with the second loop gate and a
+shorter tap between the top-plate and bottom-plate openings. A fast-corner
+run stopped with 'timestep too small' on clk, mended with a buffer on the
+clock pin.
 
 2.15 Settling tail from the trim switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -241,8 +257,10 @@ after the step, jumping to -7.9 mV at 30 ns and resettling: ck2 closed there,
 VCM, coupling into the outputs through the drawn wiring. On the schematic the
 same edge moved the residue by 9 uV. ck1 and ck2 now swap only in the
 non-overlap after every rising clock edge, each high for a whole period, from
-a kit flip-flop that toggles while the bias is on; the same step then left
-0.127 mV at slow and 0.002 mV at slow_cold (signoff sim, extracted OTA).
+a counter of two latches of kit gates that runs while the bias is on. The
+same step then left 0.127 mV at slow and 0.002 mV at slow_cold (signoff sim,
+extracted OTA). Such a counter has no single DC state, so the benches need
+the transient operating point of design note 1.5.
 
 2.19 Coupled halves in the first OTA layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -302,28 +320,45 @@ Those runs give no figure, and their rows stand in signoff/pending.
 The runs below are make targets or `signoff sim` runs on the schematics, run
 once and not part of the sign-off rows.
 
-4.1 First conversion after power-up
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+4.1 First conversion after power-up and after idle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make first-conversion` (bench first_conversion, tt): the supply ramps from 0
-in 200 ns, en rises at 400 ns and start is held high. The first valid pulse
-came at 2.63 us and the three conversions of 123.4 mV all gave code 638, so
-the first code lies 0 LSB from the later ones (design-review finding DR7). The
-deck of that run still repeated its transient in batch mode and was stopped
-after the first one; its table was read with bench/adc_codes.py.
+`make first-conversion` (bench first_conversion, tt) ramps the supply from 0
+in 200 ns, raises en at 400 ns and holds start high. In the run of the first
+converter the first valid pulse came at 2.63 us and the three conversions of
+123.4 mV all gave code 638 (design-review finding DR7). It was not run again
+on this release.
+
+`make idle-conversion` (bench idle_conversion, tt, commit 4281b43) holds start
+low for 4 us after the supply ramp, so the sequencer idles in the pre-track
+state with the sampling reset on and the CMFB clocked, then converts -234.46 mV
+twice. Both conversions gave code 272, so the first code after the idle lies
+0 LSB from the next (findings DR16 and P2). The run took 2,024 CPU seconds
+(user and system time of the signoff sim command).
+
+In the parked and idle states the sampling reset holds the OTA outputs at VCM
+(design note 1.4), so the outputs cannot start at a rail on the part. The OTA
+alone restoring its common mode from either rail is the ota_startup row; with
+the reset held off, as an OTA without its stage, it took 0.9 to 1.1 us at the
+four corners with the CMFB clocked at half rate (signoff sim, commit ad76a47),
+and with the reset on, as the stage holds it, 0.3 us at tt and 0.7 us at
+slow_cold (commit 89ce894).
 
 4.2 Bootstrapped switch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 boot_ron gives at most 842 Ohm over 0.30 to 0.80 V at slow_cold and 424 Ohm
 at fast, against the 2 kOhm budget, and a track settling error of 0.5 uV with
-0.5 pF behind the switch. `make boot-stress` (bench boot_stress, fast) prints
-the peak gate-source, gate-drain and drain-source voltage of all 23 devices
-with the plates preset 0.5 to 0.6 V away from the input. The boosted devices
-stay within the 1.32 V budget (switch 1.248 V gate-source, 1.245 V
-gate-drain), but edge ringing on control nodes driven to the rails reaches
-1.363 V for tens of picoseconds (the switch-off inverter gate and the
-pre-track inverters). Design-review finding DR6 stays open on that figure.
+0.5 pF behind the switch. `make boot-stress` (bench boot_stress, fast, commit
+9910e7f) prints the peak gate-source, gate-drain and drain-source voltage of
+all 23 devices in six cases: plates preset 0.5 to 0.6 V away from the input,
+and two cases that start parked with the pre-track gate on and the plates at
+VCM against inputs of 0.90 and 0.20 V (findings DR16 and P3). The boosted
+devices stay within the 1.32 V budget (switch 1.247 V gate-source, 1.244 V
+gate-drain, the same with and without the parked cases), but edge ringing on
+control nodes driven to the rails reaches 1.364 V for tens of picoseconds
+(the charge-path PMOS gate and the pre-track inverters). Design-review
+finding DR6 stays open on that figure.
 
 4.3 Comparators at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -349,22 +384,25 @@ within 3.1 ns.
 4.4 Phase generator
 ~~~~~~~~~~~~~~~~~~~
 
-The phase_gen bench gave the following timing at the four corners.
+The phase generator now has 63 kit cells (274 transistors). The phase_gen bench, which loads
+every pin with the gates that the stage, the comparators and the OTA put on
+it, gave the following timing at the four corners (signoff sim, commit
+ad76a47; fast again on commit 89ce894 with the buffered clock pin, within
+1 ps of these).
 
-==========  ==========  ==========  ===========  ===============
-Corner      gap_min_ns  gap_max_ns  late_min_ns  reset_margin_ns
-==========  ==========  ==========  ===========  ===============
-tt          0.717       1.242       0.456        1.142
-slow        1.084       1.885       0.699        1.729
-slow_cold   0.936       1.664       0.627        1.503
-fast        0.506       0.876       0.319        0.806
-==========  ==========  ==========  ===========  ===============
+==========  =======  =======  ============  ========  ==========  =========
+Corner      gap min  gap max  reset margin  close     CMFB gap    CMFB gap
+            ns       ns       ns            ns        min ns      max ns
+==========  =======  =======  ============  ========  ==========  =========
+tt          0.769    1.224    0.936         1.98      1.013       1.088
+slow        1.191    1.888    1.437         3.02      1.562       1.689
+slow_cold   1.109    1.809    1.348         2.89      1.476       1.596
+fast        0.530    0.845    0.652         1.38      0.700       0.749
+==========  =======  =======  ============  ========  ==========  =========
 
-The gap at fast clears 0.5 ns by 6 ps. The bottom-plate switches open 0.70 to
-0.77 ns after the top-plate ones at the slow corners, later than the 0.3 to
-0.5 ns of the plan, because the delay line moves 2.2 times from fast to slow.
-Switches close 2.2 ns after the clock edge at tt and 3.4 ns at slow, 0.4 ns
-over the 3 ns that the settling budget allows for non-overlap and drivers.
+The least gap at fast clears 0.5 ns by 30 ps. Switches close 3.0 ns after the
+clock edge at slow, the 3 ns that the settling budget allows for non-overlap
+and drivers.
 
 4.5 Crossings of the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -393,3 +431,12 @@ top plates and its CMFB clock gaps between 0.70 and 1.69 ns, with no glitch.
 Before the booster change the first crossing gave 79.8 dB, under the gain
 row, and it is now a row of its own (ota_dc_gain_fast_hot_low_supply). The
 stage was not run at the crossings.
+
+4.6 Cascode currents during the residue step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make residue-probe` (bench residue_probe, schematic, commit 89ce894) gives
+the least NMOS cascode current during the 1 V step as 34.1 uA at slow and
+30.4 uA at slow_cold, so no cascode turns off (finding DR5). The low side's
+cascode ends 39 mV under PSP's Vdsat at slow and 15 mV over it at slow_cold,
+and its sink 33 and 66 mV over; the residue still settles (design note 2.18).
