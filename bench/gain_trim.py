@@ -5,9 +5,14 @@
 # One transient a sample. Conversions with d = 0 throughout give the
 # recurring gain at the start code and then at the codes that the search
 # asks for, the trim pins being moved while the C1 trim series node is reset
-# in track. A block of conversions at the chosen code then gives the
-# sampling, first amplify, transfer and DAC figures. ngspice is stopped after
-# each search conversion, so the next code follows from the residues so far.
+# in pretrack. Every search conversion meets phase_gen's CMFB clock counter
+# in the same state; the chosen code is then converted once more one clock
+# later, which meets the other CMFB capacitor set in the amplify phases, and
+# the row takes the larger of the two errors, because the converter may
+# start a conversion on either. A block of conversions at the chosen code
+# then gives the sampling, first amplify, transfer and DAC figures. ngspice
+# is stopped after each search conversion, so the next code follows from the
+# residues so far.
 
 import sys
 from pathlib import Path
@@ -76,7 +81,9 @@ def main():
         session.send(*schedule_sources(run, vdd))
         simulated = phases.edge(len(run.phases))
         session.advance(simulated)
-        block = gains.block_figures(run, session.table(["outp", "outn"]))
+        data = session.table(["outp", "outn"])
+        shifted = gains.recurring(run, data, "shifted")
+        block = gains.block_figures(run, data)
     finally:
         seconds = session.close()
 
@@ -93,8 +100,12 @@ def main():
     print(f"trim_code = {chosen}")
     print(f"trim_bracketed = {int(trim.bracketed(measured))}")
     print(f"gain_recurring = {measured[chosen]:.6f}")
+    print(f"gain_recurring_shifted = {shifted:.6f}")
     print(f"gain_split_pct = {(block['gain_first'] / measured[chosen] - 1) * 100:.5f}")
-    print(f"gain_error_pct = {error:.5f}")
+    shifted_error = trim.gain_error_pct(shifted)
+    print(f"gain_error_search_pct = {error:.5f}")
+    print(f"gain_error_shifted_pct = {shifted_error:.5f}")
+    print(f"gain_error_pct = {max(error, shifted_error, key=abs):.5f}")
     print(f"simulated_ns = {simulated * 1e9:.0f}")
     print(f"cpu_s = {seconds:.1f}")
 

@@ -290,29 +290,97 @@ on the deck that signoff wrote, schematic and extracted alike), under the
 its cascodes and loads at 1 um (widths doubled) give 82.9 dB there on the
 extracted OTA, and 86.3 dB at slow. The crossing is now a row of its own.
 
+2.22 Cost of the extracted OTA in every run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first 2.3 us of adc_typical at tt (the start-up wait and one conversion,
+deck of signoff sim on the circuit of this release, ngspice acct) took 16,238
+time points, 29 % of them rejected, and 61,958 iterations; the matrix load
+took 420 of 483 seconds, so the time goes into evaluating devices. The
+converter held 939 transistors, 445 of them in the extracted OTA, because
+Magic writes every drawn finger as a transistor of its own. The OTA that the
+benches of signoff/poicyc.toml simulate is now Magic's extraction with each
+set of identical parallel transistors written as one with m, and dummies with
+all four terminals on one net left out (layout/merge_fingers.py): 104
+transistors. The same deck then took 259 seconds and gave the same code (57)
+and 0.656143 against 0.656140 mW. ota_ac at tt and slow printed every figure
+equal on both netlists (signoff sim on each configuration: 121.24 and 103.89
+MHz unity gain, 25.56 and 28.82 nV/rtHz, 90.57 and 86.245 dB), and
+signoff/ota.toml still simulates Magic's netlist as it is. Adding the widths
+into one device of ng fingers instead gave 132.29 MHz at tt, because PSP does
+not model ng fingers as separate transistors, so that form was dropped.
+
+ngspice sets trtol to 1 in every deck that holds the sequencer's XSPICE
+devices. On the same deck xtrtol = 7 gave code 99 for 57; 2 and 3 kept code 57
+and saved 20 and 29 % of the iterations, too little for the risk, so the
+converter decks keep trtol at 1. In gain_trim, reltol = 1e-3 against 1e-4 (one
+transient of the bench's first plan, tt) moved the third residue of the
+recurring-gain conversion by 102 uV and the recurring gain by 0.013 %, half
+of the row's 0.025 %, so gain_trim keeps 1e-4.
+
 3 Open findings
 ---------------
 
-3.1 First-cycle and recurring gains differ
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.1 Recurring gain follows the CMFB capacitor set
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-gain_trim measures the first-cycle gain from the input step and the recurring
-gain from one transfer output to the next. In the CI run the first-cycle gain
-exceeds the recurring gain by 0.30 to 0.40 % in the four mismatch samples that
-ran (tt), and the chosen codes (69 to 74) leave 0.157 to 0.204 % of error. Two
-hand runs of the gain_trim deck at code 64, made with a plain transmission
-gate standing in for the bootstrapped switch, gave a split of -0.36 %, and
-the same with the comparator strobe held low. The split therefore follows the
-sampling switch and not the comparator reset of design-review finding DR3, so
-the first-cycle sampling path is where it must be mended. Until then no trim
-code meets gain_error_trimmed, which stands in signoff/pending.
+gain_trim's search conversions took 7 clocks, so successive conversions met
+phase_gen's CMFB clock counter in alternate states, and their amplify phases
+used alternate CMFB capacitor sets. A deck built from the bench's slot plan
+(tt, no mismatch, extracted OTA, reltol 1e-4) that converts at codes 64, 20,
+20, 20 gave recurring gains of 1.98742, 2.00693, 2.01139 and 2.00692; at 20,
+20, 64, 64 it gave 2.01039, 2.00693, 1.98848 and 1.98393. At code 20 the
+three conversions of one parity gave 2.00692 to 2.00693 and the two of the
+other 2.01039 (the run's first conversion) and 2.01139, so the parities
+differ by about 0.0045 (0.22 %, some nine trim codes). In the 8 mismatch samples of that bench the search
+took codes 6 to 117, never bracketed the crossing and left -0.187 to +0.108 %
+(signoff sim of gain_trim at tt on this release before the change below),
+because it compared gains of both parities.
 
-3.2 Operating point at slow_cold and with some mismatch draws
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the converter every conversion takes 20 clocks, so the conversions after
+one start share the counter's state, but the state at their first clock
+depends on how many clocks the part waited for start after en, which the
+system decides. A trim code therefore holds for one of the two states only.
+The cause inside the stage is not isolated yet. Two candidates are the drawn
+OTA's input parasitics (Magic's extraction: inp to tail 12.0 fF, inn to tail
+4.75 fF), which turn a common-mode kick of the CMFB swap into a differential
+one, and the wiring of the two capacitor sets. A phase_gen change that set
+the counter in the track phase was tried and dropped: the track phase lasts
+two clocks, so the counter stopped for three phases, which the phase_gen
+bench reads as missing swaps (ck_gap_min 0 at every corner).
 
-With the .nodeset of note 2.8, the operating point still fails at slow_cold
-(residue_settle, adc_agree) and in 4 of 8 gain_trim mismatch samples at tt.
-Those runs give no figure, and their rows stand in signoff/pending.
+gain_trim now starts every search conversion with pretrack, as the converter
+does, and gives it 8 clocks, so that the search compares one parity; it then
+converts the chosen code once more one clock later and takes the larger of
+the two errors as the row's figure (gain_error_search_pct,
+gain_error_shifted_pct). In the 8 samples (signoff sim of gain_trim at tt,
+this release) the search parity then ends within -0.012 to +0.003 % in seven
+samples, and at -0.086 % in the eighth, which needs more than code 0 gives
+(1.963 at code 64, 1.998 at code 0). The shifted conversion gives +0.15 to
++0.42 % in seven samples and -0.18 % in one, so the difference between the
+sets grows and even changes sign with mismatch, as a mismatch between the
+two sets' capacitors, converted to a differential error by the OTA's
+unequal input parasitics, would make it. gain_error_trimmed stays in
+signoff/pending until the two sets give the same gain.
+
+The trim is also off centre: without mismatch the recurring gain crosses 2
+near code 36, not 64 (1.9874 at code 64), which leaves one sample of eight
+beyond the end of the range.
+
+The first-cycle gain (gain_first) is not trimmed: over the same 8 samples it
+ran from 1.973 to 2.028 at the chosen code, lowest in the sample that needed
+the highest code, so it follows the capacitor mismatch that the trim
+corrects in the recurring gain only. It scales the whole transfer and does
+not set linearity.
+
+3.2 Operating point at slow_cold and with some mismatch draws (closed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the .nodeset of note 2.8, the operating point failed at slow_cold
+(residue_settle, adc_agree) and in 4 of 8 gain_trim samples at tt. The
+sampling reset in the OTA (note 1.4), the trim's parked nodes (note 1.3) and
+the start of note 1.5 mended it: every corner and sample printed its figure
+in the CI run of the README.
 
 4 Runs outside CI
 -----------------

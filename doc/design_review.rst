@@ -8,7 +8,7 @@ Design review
 The plan was reviewed against the requirements before design work started,
 and the first converter on transistors was reviewed again from a clean-clone
 CI run (DR11 to DR16). A second reading of the plan gave three more cases
-(P1 to P3). Each finding below is kept with its failing case, severity, fix,
+(P1 to P3), and the gain runs of this release one more (F1). Each finding below is kept with its failing case, severity, fix,
 the test or run that covers it, and its state in this release. "Open" means
 the covering test or run does not exist yet, or does not meet its limit; every
 open finding is also a row of signoff/pending.
@@ -126,8 +126,10 @@ open finding is also a row of signoff/pending.
      - serious
      - gain_trim measures the sampling, first amplify, transfer and recurring
        gains and the DAC step apart; the row is the recurring gain error.
-     - gain_trim at tt over 8 samples; design note 3.1 for the split's cause
-     - see the README's results for the run
+       The first-cycle gain follows the capacitor mismatch that the trim
+       corrects in the recurring gain only (design note 3.1).
+     - gain_trim at tt over 8 samples
+     - row built; the recurring gain still depends on the CMFB set (F1)
    * - DR13
      - The 1 V residue step left 5.3 mV at 35 ns at slow, with a tail that
        seemed to follow the output common mode.
@@ -168,6 +170,18 @@ open finding is also a row of signoff/pending.
      - make first-conversion, make idle-conversion, make boot-stress (parked
        cases 5 and 6), results in design note 4
      - see design note 4
+   * - F1
+     - Found in this release: the recurring gain depends on which of the two
+       CMFB capacitor sets is connected in the amplify phases, by about
+       0.22 % (nine trim codes), and which one a conversion meets depends on
+       how long start waited after en.
+     - serious
+     - Not mended: the cause inside the stage is not isolated (design note
+       3.1). gain_trim searches on one parity and measures the chosen code
+       on the other, and the row takes the larger error.
+     - gain_trim at tt over 8 samples (gain_error_search_pct,
+       gain_error_shifted_pct)
+     - open; gain_error_trimmed in signoff/pending
    * - P1
      - The DNL row does not see comparator mismatch, so a converter beyond
        0.5 LSB can pass.

@@ -18,9 +18,15 @@ FIRST = ["track", "hold", "amp0", "xfr"]
 HOLD = ["track", "hold"]
 DAC = ["track", "hold", "amp+"]
 
-# Residues of about -0.1, -0.2 and -0.4 V, inside the output range
+# Residues of about -0.1, -0.2 and -0.4 V, inside the output range. A
+# search conversion starts with pretrack, as the converter's do, and takes an
+# even number of clocks, so that every one of them meets the CMFB clock
+# counter of phase_gen in the same state. The two CMFB capacitor sets give
+# recurring gains about 0.2 % apart (design note 3.1), and the converter may
+# meet either, so the chosen code is measured once more one clock later.
 RECURRING_INPUT = -0.05
-RECURRING = ["track", "hold", "amp0", "xfr", "amp0", "xfr", "amp0"]
+RECURRING = ["pre", "track", "hold", "amp0", "xfr", "amp0", "xfr", "amp0"]
+SHIFTED = ["pre"] + RECURRING
 
 # a residue is read this long before the clock edge that ends its slot
 READ_BEFORE = 0.5e-9
@@ -64,10 +70,12 @@ class Plan:
 
 
 def plan(searched, chosen):
-    """The search conversions at their codes, then the block at the chosen code."""
+    """The search conversions at their codes, then the chosen code one clock
+    later against the CMFB counter, then the block at the chosen code."""
     run = Plan()
     for number, code in enumerate(searched):
         run.add(f"code{number}", RECURRING_INPUT, RECURRING, code)
+    run.add("shifted", RECURRING_INPUT, SHIFTED, chosen)
     for amplitude in SAMPLING:
         for sign, label in ((1, "p"), (-1, "m")):
             run.add(f"s{label}{amplitude}", sign * amplitude, FIRST if amplitude == SAMPLING[0] else HOLD, chosen)

@@ -54,12 +54,22 @@ def waveform(run, swap=False, slots=None):
 
 def test_plan_puts_the_search_first_and_moves_the_code_in_track():
     run = gains.plan([64, 61], 62)
-    assert run.phases[:len(gains.LEAD) + 1] == ["pre"] * len(gains.LEAD) + ["track"]
-    assert run.names[:2] == ["code0", "code1"]
+    assert run.phases[:len(gains.LEAD) + 2] == ["pre"] * (len(gains.LEAD) + 1) + ["track"]
+    assert run.names[:3] == ["code0", "code1", "shifted"]
     assert run.codes[run.start["code1"]] == 61
+    assert run.codes[run.start["shifted"]] == 62
     assert run.codes[run.start["sp0.1"]] == 62
-    assert all(run.phases[run.start[name]] == "track" for name in run.names)
+    assert all(run.phases[run.start[name]] in ("pre", "track") for name in run.names)
     phases.trim_points(run.phases, run.codes, 1.2)
+
+
+def test_search_conversions_keep_the_clock_parity_and_the_shifted_one_flips_it():
+    run = gains.plan([64, 61, 63], 63)
+    starts = [run.start[f"code{number}"] for number in range(3)]
+    assert len({start % 2 for start in starts}) == 1
+    amplify = [slot for slot in range(run.start["shifted"], run.end("shifted")) if run.phases[slot] == "amp0"]
+    first = [slot for slot in range(starts[0], run.end("code0")) if run.phases[slot] == "amp0"]
+    assert amplify[0] % 2 != first[0] % 2
 
 
 def test_figures_of_an_ideal_stage():
@@ -73,7 +83,7 @@ def test_figures_of_an_ideal_stage():
     assert found["gain_transfer"] == pytest.approx(TRANSFER, abs=1e-9)
     assert found["gain_first"] == pytest.approx(SAMPLING * AMPLIFY_FIRST, abs=1e-9)
     assert found["dac_step_v"] == pytest.approx(DAC, abs=1e-9)
-    for name, code in (("code0", 64), ("code1", 66)):
+    for name, code in (("code0", 64), ("code1", 66), ("shifted", 66)):
         assert gains.recurring(run, data, name) == pytest.approx(recurring_amplify(code) * TRANSFER, abs=1e-9)
 
 

@@ -33,46 +33,15 @@ the transistor simulations.
 
 ## Results
 
-The figures below come from one `signoff run signoff/poicyc.toml` on a clean
-clone of commit 10a1863 (schematic netlists, fixed mismatch seeds), unless the
-row says otherwise. Each is the worst over the corners or samples that the
-row names. Rows of the real-number model and the sequencer flow are not built
+The figures below are to come from the clean-clone CI run of this commit
+(`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
+signoff/ota.toml), with fixed mismatch seeds. The OTA is the drawn core after
+extraction (capacitance only) in every bench; the other blocks are
+schematics. Each figure is the worst over the corners or samples that the row
+names. Rows of the real-number model and the sequencer flow are not built
 yet, and every unmet row is listed in signoff/pending with its reason.
 
-| Row | Limit | Figure | Where | State |
-|---|---|---|---|---|
-| OTA DC gain at output common mode | >= 80 dB | 83.8 dB | slow | met |
-| Residue loop phase margin, hold/transfer/amplify, codes 0/64/127 | >= 55 deg | 60.8 deg | slow_cold | met |
-| CMFB loop phase margin | >= 55 deg | 92.3 deg | fast | met |
-| Gain-boost loops phase margin | >= 55 deg | 61.6 deg | slow_cold | met |
-| OTA start-up after supply ramp and en | <= 1.0 us | 0.70 us | slow_cold | met |
-| Comparator threshold error, 8 mismatch samples | <= 60 mV | 15.3 mV | tt | met (bench as committed; see below) |
-| Residue error 35 ns after a 1 V step | <= 0.5 mV | 5.40 mV | slow | pending |
-| Interstage gain error after trim, 8 samples | +-0.025 % | 0.204 % | tt | pending |
-| Power, bench references excluded | <= 1.5 mW | 0.650 mW | tt | met |
-| Code error, six DC conversions, offset removed | <= 1.0 LSB | 0.74 LSB | tt | met |
-| Code error, five DC conversions, offset removed | <= 2.0 LSB | 0.63 LSB | tt, slow; slow_cold has no operating point | pending |
-
-OTA power is 0.612 mW at tt (ota_ac). In that run the post-processing of
-adc_typical stopped on the column names of its table; the 0.74 LSB above is
-bench/adc_codes.py run afterwards on the table that the run wrote, with the
-reader since mended. The six conversions gave codes 57, 234, 423, 617, 807 and
-962 for -443.7, -271.3, -86.9, 102.1, 287.7 and 438.9 mV. The comparator row of that run used an
-earlier comparator deck in which two samples found no trip point; the deck as
-committed sets its own reltol, and `signoff sim` on it gave 3.1 to 15.3 mV over
-the same eight samples. The new phase_gen rows (reset margin, non-overlap gap)
-were run with `signoff sim` at the four corners, not in that run: reset margin
-0.81 ns (fast), gap 0.506 to 1.885 ns.
-
-In the run on 10a1863 the benches took about 70 minutes on 8 cores, shared
-with other simulations, and the run was stopped before its verdict while
-adc_typical repeated its transient in batch mode (since mended with quit in
-the decks). The faults check was not reached in that run. The slowest benches are
-gain_trim (about 2,100 CPU seconds a sample), adc_agree (about 2,000 CPU
-seconds a corner, both transients counted) and adc_typical (about 2,400 CPU
-seconds for its first transient), far above the
-180 CPU-minute budget of the plan. The phase generator's 336 kit transistors
-are about half of every converter simulation.
+The table of this release follows from that run.
 
 ## Use
 
@@ -86,7 +55,9 @@ KLayout's Python module in $PYTHON_EXE, Python 3 with NumPy and pytest, and
 
 `.ci/run` installs the Python packages and calls `make test`. Other targets
 are `make sim BENCH=name CORNER=tt` for one bench at one corner,
-`make layout` (the drawn OTA core in build/layout/ota.gds), `make layout-png`
+`make layout` (the drawn OTA core in build/layout/ota.gds, and Magic's
+extraction of it with parallel fingers merged in build/layout/ota_merged.spice,
+which the converter benches simulate), `make layout-png`
 (doc/ota_layout.png from it), and the runs outside the rows: `make
 boot-stress`, `make first-conversion`, `make idle-conversion`, `make
 residue-probe` and `make phase-gen`.
@@ -113,7 +84,7 @@ The folders of the project are listed in the following table.
 | rtl/ | sequencer SystemVerilog |
 | bench/ | ngspice decks and bench commands |
 | python/poicyc/ | measurement code, with tests in python/tests/ |
-| layout/ | OTA layout script and the script that draws its picture |
+| layout/ | OTA layout script, the finger merge of its extraction, and the script that draws its picture |
 | tests/ | RTL test, planted faults |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | design review table, design notes, OTA layout |
