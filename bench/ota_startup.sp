@@ -151,7 +151,7 @@ foreach rail 1 0
     alter rlo_idle = 1T
     set railname = vss
   end
-  tran 1n 1.3u 0 2n
+  tran 1n 1.3u 0 2n uic
   linearize v(outp) v(outn) i(vdda)
   let cm = 0.5*(v(outp) + v(outn))
   let supply = -i(vdda)

@@ -318,6 +318,13 @@ transient of the bench's first plan, tt) moved the third residue of the
 recurring-gain conversion by 102 uV and the recurring gain by 0.013 %, half
 of the row's 0.025 %, so gain_trim keeps 1e-4.
 
+With the merged OTA, adc_typical at tt gave the same six codes, 0.8258
+against 0.8257 LSB and 0.657559 against 0.657562 mW, in 1,049 against 1,749
+CPU seconds (signoff sim of each netlist on this release, both sharing the
+machine with other runs). The clean-clone CI run of 89a88a7
+took 170.4 CPU-minutes and 29 minutes on 8 cores; the README lists each
+bench's CPU seconds.
+
 3 Open findings
 ---------------
 
@@ -362,6 +369,19 @@ sets grows and even changes sign with mismatch, as a mismatch between the
 two sets' capacitors, converted to a differential error by the OTA's
 unequal input parasitics, would make it. gain_error_trimmed stays in
 signoff/pending until the two sets give the same gain.
+
+Attempts on gain_error_trimmed, each with its figure:
+
+1. In the first CI run the row took the worse of the first-cycle and
+   recurring gains, and the chosen codes (69 to 74) left 0.157 to 0.204 % in
+   the four samples that ran. The row's figure then became the recurring
+   gain error, measured apart from the first-cycle gain (DR12).
+2. Off units and series node parked at VCMI, bit switches sized by weight
+   (notes 1.3 and 2.15), and a search that fits 1/(G - 1) in the code: two
+   samples at tt gave -0.074 % (code 23, not bracketed) and -0.022 %
+   (signoff sim before the CI run of the previous release).
+3. Search on one CMFB parity (this note): seven samples within -0.012 to
+   +0.003 % on the search parity, none within the limit on both parities.
 
 The trim is also off centre: without mismatch the recurring gain crosses 2
 near code 36, not 64 (1.9874 at code 64), which leaves one sample of eight

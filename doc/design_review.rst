@@ -119,7 +119,8 @@ open finding is also a row of signoff/pending.
        alone, converter benches power up from zero supply.
      - every corner of residue_settle, conversion_corners and
        model_agreement, and every gain_trim sample, in the CI run
-     - see the README's results for the run
+     - closed: every corner and sample printed its figure in the CI run of
+       89a88a7
    * - DR12
      - gain_trim took the worse of the first-cycle and recurring gains, which
        differ by 0.30 to 0.40 %; only the recurring gain sets linearity.
@@ -142,16 +143,20 @@ open finding is also a row of signoff/pending.
        cascode currents and Vds - Vdsat on the schematic. The booster loops'
        crossovers are printed by ota_loop.
      - residue_settle at slow and slow_cold on the extracted OTA
-     - see the README's results for the run
+     - closed: 0.110 mV at slow and 0.019 mV at slow_cold at 35 ns (CI run
+       of 89a88a7); the 23 ns stretch row stays missed (6.24 mV)
    * - DR14
      - The whole sign-off would cost about 485 CPU-minutes, more than a
        2-core machine finishes in CI's 120 minutes.
      - serious
      - 200 CPU-minute budget for the whole .ci/run; phase_gen with fewer
        kit transistors, gain_trim as one transient a sample, shorter stage
-       decks, the transient operating point with 1 ns steps.
+       decks, the transient operating point with 1 ns steps, and the
+       extracted OTA's identical parallel fingers merged into one transistor
+       each (445 to 104, design note 2.22).
      - the final clean-clone CI run, its wall time and CPU total in the README
-     - see the README's results for the run
+     - closed: 170.4 CPU-minutes and 29 minutes on 8 cores, longest run
+       1,108 CPU seconds (adc_typical), in the CI run of 89a88a7
    * - DR15
      - A threshold pair at +50 and -50 mV passes the comparator row and costs
        0.40 LSB of DNL at the last decision.

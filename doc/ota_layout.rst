@@ -100,8 +100,12 @@ spec        ota_dc_gain met on the extracted netlist, 83.8 dB at slow
 faults      ota_layout_input_well is caught by lvs
 ==========  =====================================================================
 
-The extracted and schematic OTA in bench ota_ac compare as in the following
-table (signoff sim, four corners, schematic with its estimated wire loads).
+The check table and the comparisons below were made on an earlier state of
+the OTA (83.8 dB at slow), before at least the booster change of design note
+2.21; the README gives the figures of the drawn OTA as it now stands (86.25 dB
+at slow). The extracted and schematic OTA in bench ota_ac compare as in the
+following table (signoff sim, four corners, schematic with its estimated wire
+loads).
 
 ==========  ================  ================  ==============  ==============
 Corner      DC gain extr.     DC gain schem.    UGF extr.       UGF schem.
@@ -137,3 +141,19 @@ file is included in the simulation header, ahead of the cells, and sets
 ota_wire_loads to 0. spice/ota.spice sets it to 1 after that, so the loads
 count where the schematic is simulated and are zero where the extracted OTA,
 which carries no such card, stands in its place.
+
+7 Netlist of the converter benches
+----------------------------------
+
+Magic writes each drawn finger as a transistor of its own, 445 in all, and
+the converter benches spent most of their time evaluating them (design note
+2.22). `make layout` therefore also writes build/layout/ota_merged.spice:
+`signoff extract signoff/ota.toml ota`, then layout/merge_fingers.py, which
+writes each set of identical parallel transistors (same model, size, junction
+areas and perimeters, and nets) as one transistor with m, and leaves out
+dummies with all four terminals on one net: 104 transistors, every wiring
+capacitor and resistor segment kept. signoff/poicyc.toml names it as the
+OTA's extracted netlist; signoff/ota.toml keeps Magic's netlist as it is, and
+ota_ac gives the same figures on both (design note 2.22). `make layout-gds`
+draws the GDS alone, which the layout fault of signoff/ota.toml uses, because
+its LVS mismatch stops the extraction.

@@ -33,15 +33,76 @@ the transistor simulations.
 
 ## Results
 
-The figures below are to come from the clean-clone CI run of this commit
+The figures below come from the clean-clone CI run of commit 89a88a7
 (`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
-signoff/ota.toml), with fixed mismatch seeds. The OTA is the drawn core after
-extraction (capacitance only) in every bench; the other blocks are
-schematics. Each figure is the worst over the corners or samples that the row
-names. Rows of the real-number model and the sequencer flow are not built
-yet, and every unmet row is listed in signoff/pending with its reason.
+signoff/ota.toml), with fixed mismatch seeds. The OTA is the drawn core,
+extracted by Magic (capacitance only), in every bench: signoff/ota.toml
+simulates Magic's netlist as it is, and signoff/poicyc.toml the same netlist
+with identical parallel fingers merged (design note 2.22). The other blocks
+are schematics. Each figure is the worst over the corners or samples that the
+row names. Verdicts: SIGNOFF OPEN for poicyc (everything that failed is in
+signoff/pending), SIGNOFF PASS for the drawn OTA alone.
 
-The table of this release follows from that run.
+| Row | Limit | Figure | Where | OTA | State |
+|---|---|---|---|---|---|
+| OTA DC gain at output common mode | >= 80 dB | 86.25 dB | slow | extracted | met |
+| OTA DC gain, fast devices at 1.08 V and 85 C (project row) | >= 80 dB | 82.94 dB | fast | extracted | met |
+| Residue loop phase margin | >= 55 deg | 59.83 deg | slow_cold | extracted | met |
+| CMFB loop phase margin | >= 55 deg | 90.79 deg | slow_cold | extracted | met |
+| Gain-boost loops phase margin | >= 55 deg | 61.13 deg | slow_cold | extracted | met |
+| OTA start-up after supply ramp and en | <= 1.0 us | 0.70 us | slow_cold | extracted | met |
+| Residue error 35 ns after a 1 V step | <= 0.5 mV | 0.110 mV | slow | extracted | met |
+| Residue error 23 ns after a 1 V step (stretch) | <= 0.5 mV | 6.24 mV | slow | extracted | missed, stretch |
+| Gain error after trim, 8 samples | +-0.025 % | +0.418 % | tt, sample 8 | extracted | pending (F1) |
+| Sampling gain spread, 8 samples (project row) | <= 0.2 % | 0.076 % | tt, sample 6 | extracted | met |
+| Comparator threshold error, 8 samples | <= 60 mV | 15.30 mV | tt, sample 1 | - | met |
+| Comparator threshold spread, 8 samples (project row) | <= 60 mV | 22.81 mV | tt, sample 1 | - | met |
+| Phase generator reset margin (project row) | >= 0.5 ns | 0.652 ns | fast | - | met |
+| Phase generator least gap (project row) | >= 0.5 ns | 0.530 ns | fast | - | met |
+| Phase generator largest gap (project row) | <= 2.0 ns | 1.891 ns | slow | - | met |
+| CMFB clocks least gap (project row) | >= 0.5 ns | 0.700 ns | fast | - | met |
+| CMFB clocks largest gap (project row) | <= 2.0 ns | 1.692 ns | slow | - | met |
+| Power, bench references excluded | <= 1.5 mW | 0.658 mW | tt | extracted | met |
+| Code error, six DC conversions, offset removed | <= 1.0 LSB | 0.826 LSB | tt | extracted | met |
+| Code error, five DC conversions, offset removed | <= 2.0 LSB | 0.799 LSB | slow_cold | extracted | met |
+| Model against transistors | <= 1.0 LSB | none | | | pending (no model yet) |
+| DNL, ENOB, SNDR | | none | | | pending (no model yet) |
+| Six sequencer rows | | none | | | pending (no bench or flow yet) |
+
+The six conversions at tt gave codes 57, 234, 423, 617, 807 and 962 for
+-443.6, -271.3, -86.9, 102.1, 287.6 and 438.8 mV, and the five at each corner
+codes 131, 350, 524, 701 and 943 for -371.5, -158.1, 11.3, 183.9 and 420.6 mV
+(523 for 11.3 mV at slow_cold). The gain row's search ends within -0.012 to
++0.003 % in seven samples on the CMFB clock parity that it searches, but the
+other parity, which a conversion may meet as well, gives -0.18 to +0.42 %
+(design note 3.1). The residue at slow_cold is 0.019 mV at 35 ns and 1.11 mV
+at 23 ns. The OTA's unity-gain frequency runs from 104 MHz (slow) to 168 MHz
+(slow_cold). signoff notes that residue_settle took its operating point from
+ngspice's transient fallback, which the stage benches use on purpose
+(design note 1.5). After the run, ota_startup was given `uic` so that it
+starts from zero supply without an operating point; `signoff sim` gave the
+same settling times at the four corners (0.30, 0.35, 0.70 and 0.25 us) and
+the same common-mode levels to 10 uV.
+
+The run took 1,757 s of wall time on 8 cores and 170.4 CPU-minutes (user
+10,175 s and system 46 s, /usr/bin/time around `.ci/run`), within the
+200 CPU-minute budget of the design review. The benches' own CPU seconds
+(their cpu_s lines) were:
+
+| Bench | Runs | CPU seconds | Longest run |
+|---|---|---|---|
+| gain_trim | 8 samples | 3,869 | 567 |
+| adc_agree | 4 corners | 3,705 | 968 |
+| adc_typical | 1 | 1,108 | 1,108 |
+| comparator | 8 samples | 393 | |
+| phase_gen | 4 corners | 231 | |
+| ota_loop | 4 corners | 174 | |
+| residue_settle | 2 corners | 144 | |
+| ota_startup | 4 corners | 142 | |
+| ota_ac | 5 runs | 38 | |
+
+The rest (the RTL test, the Python tests, the layout, DRC, LVS, extraction,
+the planted faults and signoff/ota.toml) took about 420 CPU seconds.
 
 ## Use
 
