@@ -22,8 +22,9 @@ DAC = ["track", "hold", "amp+"]
 # search conversion starts with pretrack, as the converter's do, and takes an
 # even number of clocks, so that every one of them meets the CMFB clock
 # counter of phase_gen in the same state. The two CMFB capacitor sets give
-# recurring gains about 0.2 % apart (design note 3.1), and the converter may
-# meet either, so the chosen code is measured once more one clock later.
+# recurring gains 0.22 % apart without mismatch and up to 0.5 % with it
+# (design note 3.1), and the converter may meet either, so the chosen code is
+# measured once more one clock later.
 RECURRING_INPUT = -0.05
 RECURRING = ["pre", "track", "hold", "amp0", "xfr", "amp0", "xfr", "amp0"]
 SHIFTED = ["pre"] + RECURRING
