@@ -348,10 +348,14 @@ In the converter every conversion takes 20 clocks, so the conversions after
 one start share the counter's state, but the state at their first clock
 depends on how many clocks the part waited for start after en, which the
 system decides. A trim code therefore holds for one of the two states only.
-The cause inside the stage is not isolated yet. Two candidates are the drawn
-OTA's input parasitics (Magic's extraction: inp to tail 12.0 fF, inn to tail
-4.75 fF), which turn a common-mode kick of the CMFB swap into a differential
-one, and the wiring of the two capacitor sets. A phase_gen change that set
+The split comes with the drawn OTA. gain_trim without mismatch at tt
+(signoff sim on 273ebae) gave, with the schematic OTA and its estimated wire
+loads, 2.000093 on the search parity and 2.000123 one clock later at code 61
+(0.0015 % apart), and with the extracted OTA 2.000072 and 2.004580 at code 31
+(0.225 % apart). Which parasitic does it is not isolated yet. Two candidates
+are the drawn OTA's unequal input parasitics (Magic's extraction: inp to tail
+12.0 fF, inn to tail 4.75 fF), which turn a common-mode kick of the CMFB swap
+into a differential one, and unequal wiring of the two capacitor sets. A phase_gen change that set
 the counter in the track phase was tried and dropped: the track phase lasts
 two clocks, so the counter stopped for three phases, which the phase_gen
 bench reads as missing swaps (ck_gap_min 0 at every corner).
@@ -383,9 +387,10 @@ Attempts on gain_error_trimmed, each with its figure:
 3. Search on one CMFB parity (this note): seven samples within -0.012 to
    +0.003 % on the search parity, none within the limit on both parities.
 
-The trim is also off centre: without mismatch the recurring gain crosses 2
-near code 36, not 64 (1.9874 at code 64), which leaves one sample of eight
-beyond the end of the range.
+The trim is also off centre with the drawn OTA: without mismatch the
+recurring gain crosses 2 near code 31 on the search parity (1.9826 at code
+64 in the run above), where the schematic OTA crosses near code 61 (1.9986
+at code 64). That leaves one sample of eight beyond the end of the range.
 
 The first-cycle gain (gain_first) is not trimmed: over the same 8 samples it
 ran from 1.973 to 2.028 at the chosen code, lowest in the sample that needed

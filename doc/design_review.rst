@@ -181,9 +181,10 @@ open finding is also a row of signoff/pending.
        0.22 % (nine trim codes), and which one a conversion meets depends on
        how long start waited after en.
      - serious
-     - Not mended: the cause inside the stage is not isolated (design note
-       3.1). gain_trim searches on one parity and measures the chosen code
-       on the other, and the row takes the larger error.
+     - Not mended: the split comes with the drawn OTA (0.0015 % with the
+       schematic OTA), and which parasitic makes it is not isolated yet
+       (design note 3.1). gain_trim searches on one parity and measures the
+       chosen code on the other, and the row takes the larger error.
      - gain_trim at tt over 8 samples (gain_error_search_pct,
        gain_error_shifted_pct)
      - open; gain_error_trimmed in signoff/pending
