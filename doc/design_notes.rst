@@ -321,9 +321,9 @@ of the row's 0.025 %, so gain_trim keeps 1e-4.
 With the merged OTA, adc_typical at tt gave the same six codes, 0.8258
 against 0.8257 LSB and 0.657559 against 0.657562 mW, in 1,049 against 1,749
 CPU seconds (signoff sim of each netlist on this release, both sharing the
-machine with other runs). The clean-clone CI run of 89a88a7
-took 170.4 CPU-minutes and 29 minutes on 8 cores; the README lists each
-bench's CPU seconds.
+machine with other runs). The clean-clone CI runs of 89a88a7
+and ef17efa took 170.4 and 186.9 CPU-minutes and 29 and 30 minutes on 8
+cores; the README lists each bench's CPU seconds.
 
 3 Open findings
 ---------------

@@ -155,8 +155,9 @@ open finding is also a row of signoff/pending.
        extracted OTA's identical parallel fingers merged into one transistor
        each (445 to 104, design note 2.22).
      - the final clean-clone CI run, its wall time and CPU total in the README
-     - closed: 170.4 CPU-minutes and 29 minutes on 8 cores, longest run
-       1,108 CPU seconds (adc_typical), in the CI run of 89a88a7
+     - closed: 170.4 and 186.9 CPU-minutes, 29 and 30 minutes on 8 cores,
+       longest run 1,125 CPU seconds (adc_typical), in the CI runs of
+       89a88a7 and ef17efa
    * - DR15
      - A threshold pair at +50 and -50 mV passes the comparator row and costs
        0.40 LSB of DNL at the last decision.

@@ -33,9 +33,11 @@ the transistor simulations.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 89a88a7
-(`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
-signoff/ota.toml), with fixed mismatch seeds. The OTA is the drawn core,
+The figures below come from the clean-clone CI runs of commits 89a88a7 and
+ef17efa (`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
+signoff/ota.toml), which printed the same figures, with fixed mismatch seeds.
+ef17efa differs from 89a88a7 in ota_startup (below), one comment and
+documents. The OTA is the drawn core,
 extracted by Magic (capacitance only), in every bench: signoff/ota.toml
 simulates Magic's netlist as it is, and signoff/poicyc.toml the same netlist
 with identical parallel fingers merged (design note 2.22). The other blocks
@@ -79,30 +81,35 @@ other parity, which a conversion may meet as well, gives -0.18 to +0.42 %
 at 23 ns. The OTA's unity-gain frequency runs from 104 MHz (slow) to 168 MHz
 (slow_cold). signoff notes that residue_settle took its operating point from
 ngspice's transient fallback, which the stage benches use on purpose
-(design note 1.5). After the run, ota_startup was given `uic` so that it
-starts from zero supply without an operating point; `signoff sim` gave the
-same settling times at the four corners (0.30, 0.35, 0.70 and 0.25 us) and
-the same common-mode levels to 10 uV.
+(design note 1.5). In ef17efa ota_startup has `uic`, so that it starts from
+zero supply without an operating point; it gave the same settling times at the
+four corners (0.30, 0.35, 0.70 and 0.25 us), and the same common-mode levels
+to 10 uV in `signoff sim`.
 
-The run took 1,757 s of wall time on 8 cores and 170.4 CPU-minutes (user
-10,175 s and system 46 s, /usr/bin/time around `.ci/run`), within the
-200 CPU-minute budget of the design review. The benches' own CPU seconds
-(their cpu_s lines) were:
+On 8 cores with nothing else running, the run of 89a88a7 took 1,757 s of
+wall time and 170.4 CPU-minutes (user 10,175 s and system 46 s,
+/usr/bin/time around `.ci/run`), and the run of ef17efa 1,799 s and 186.9
+CPU-minutes (user 11,166 s and system 49 s): within the 200 CPU-minute budget
+of the design review, and at its 30 minutes of wall time. The same work
+took 10 % more CPU time in the second run, up to 55 % more in one bench
+(phase_gen). A run of 273ebae between the
+two, which shared the machine with two gain_trim runs, took 2,304 s and 217
+CPU-minutes. The benches' own CPU seconds (their cpu_s lines) were:
 
-| Bench | Runs | CPU seconds | Longest run |
-|---|---|---|---|
-| gain_trim | 8 samples | 3,869 | 567 |
-| adc_agree | 4 corners | 3,705 | 968 |
-| adc_typical | 1 | 1,108 | 1,108 |
-| comparator | 8 samples | 393 | |
-| phase_gen | 4 corners | 231 | |
-| ota_loop | 4 corners | 174 | |
-| residue_settle | 2 corners | 144 | |
-| ota_startup | 4 corners | 142 | |
-| ota_ac | 5 runs | 38 | |
+| Bench | Runs | CPU seconds, 89a88a7 | CPU seconds, ef17efa | Longest run, ef17efa |
+|---|---|---|---|---|
+| gain_trim | 8 samples | 3,869 | 4,420 | 703 |
+| adc_agree | 4 corners | 3,705 | 4,040 | 1,051 |
+| adc_typical | 1 | 1,108 | 1,125 | 1,125 |
+| comparator | 8 samples | 393 | 391 | 56 |
+| phase_gen | 4 corners | 231 | 359 | 93 |
+| ota_loop | 4 corners | 174 | 181 | 53 |
+| residue_settle | 2 corners | 144 | 177 | 91 |
+| ota_startup | 4 corners | 142 | 114 | 32 |
+| ota_ac | 5 runs | 38 | 45 | 12 |
 
 The rest (the RTL test, the Python tests, the layout, DRC, LVS, extraction,
-the planted faults and signoff/ota.toml) took about 420 CPU seconds.
+the planted faults and signoff/ota.toml) took about 420 and 360 CPU seconds.
 
 ## Use
 
