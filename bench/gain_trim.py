@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from poicyc import gains, ngspice, phases, table, trim  # noqa: E402
 
-FILES = ["spice/stage.spice", "bench/stage_board.inc"]
+FILES = ["spice/stage.spice", "bench/stage_board.inc", "bench/phase_board.inc"]
 START_CODE = 64
 SEARCH_LIMIT = 4
 STOP_AFTER = 0.5e-9

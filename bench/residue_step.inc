@@ -7,6 +7,7 @@
 
 .include ../spice/stage.spice
 .include stage_board.inc
+.include phase_board.inc
 
 * ==============================================================================
 * Sequencer stand-in

@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
-* stage_board.inc          board around the stage and its phases
+* stage_board.inc          board around the stage and its comparators
 * ------------------------------------------------------------------------------
-* The including deck adds the sequencer outputs (seq_* sources driving the
-* phase_gen inputs) and the input sources inp_src / inn_src.
+* The including deck adds the input sources inp_src / inn_src and the
+* switch drives: phase_gen (phase_board.inc) behind sequencer sources, or
+* sources of its own.
 
 .param trim_code = 64
 .param tbit6 = {floor(trim_code/64)}
@@ -62,15 +63,12 @@ Rinp   inp_src inp 1k
 Rinn   inn_src inn 1k
 
 * ==============================================================================
-* Stage, phases and the comparators that load it
+* Stage and the comparators that load it
 * ==============================================================================
 XST    vdda 0 inp inn vrefp vrefn vcm vcmi ibias outp outn
 +      ota_en ck1 ck2 pre_l trk_l smp_e smp_eb smp_l smp_lb t12cmi_e t12sum_e t3cmi_e t3sum_e
 +      b1out_l b1out_lb b2out_l b2out_lb selp_l selp_lb seln_l seln_lb selcm_l selcm_lb
 +      trim6 trim5 trim4 trim3 trim2 trim1 trim0 stage
-XPG    vddd 0 clk bias_en pre trk smp t12cmi t12sum t3cmi t3sum b1out b2out selp seln selcm cmp
-+      ota_en pre_l trk_l smp_e smp_eb smp_l smp_lb t12cmi_e t12sum_e t3cmi_e t3sum_e
-+      b1out_l b1out_lb b2out_l b2out_lb selp_l selp_lb seln_l seln_lb selcm_l selcm_lb strobe ck1 ck2 phase_gen
 XRL    vrefp vrefn 0 tapp tapn ref_ladder
 XCH    vdda 0 outp outn tapp tapn strobe hi hib comparator
 XCL    vdda 0 outp outn tapn tapp strobe lo lob comparator

@@ -106,3 +106,92 @@ def trim_points(schedule, codes, vdd):
         levels = [vdd if int(code) >> bit & 1 else 0.0 for code in codes]
         found[bit] = _steps(levels, TRIM_DELAY, SOURCE_EDGE, start=0.0)
     return found
+
+
+# ==============================================================================
+# Switch drives without phase_gen
+# ==============================================================================
+# Block benches that must run short drive the stage's switches straight from
+# sources timed as phase_gen's outputs at tt: top plates open 0.85 ns after
+# the rising edge, bottom plates 1.0 ns, closing switches rise at 2.05 ns,
+# the CMFB clocks swap in the same interval, and the comparator strobe rises
+# 0.3 ns after the falling edge of hold and transfer and falls 1.9 ns after
+# the next rising edge.
+OPEN_TOP = 0.85e-9
+OPEN_BOTTOM = 1.0e-9
+CLOSE = 2.05e-9
+CK_OPEN = 1.0e-9
+CK_CLOSE = 2.1e-9
+STROBE_RISE = 25.3e-9
+STROBE_FALL = 1.9e-9
+DRIVE_EDGE = 0.15e-9
+
+# phase_gen output: (sequencer signal, plate side, complement)
+DRIVES = {
+    "pre_l":    ("pre", "bottom", False),
+    "trk_l":    ("trk", "bottom", False),
+    "smp_e":    ("smp", "top", False),
+    "smp_eb":   ("smp", "top", True),
+    "smp_l":    ("smp", "bottom", False),
+    "smp_lb":   ("smp", "bottom", True),
+    "t12cmi_e": ("t12cmi", "top", False),
+    "t12sum_e": ("t12sum", "top", False),
+    "t3cmi_e":  ("t3cmi", "top", False),
+    "t3sum_e":  ("t3sum", "top", False),
+    "b1out_l":  ("b1out", "bottom", False),
+    "b1out_lb": ("b1out", "bottom", True),
+    "b2out_l":  ("b2out", "bottom", False),
+    "b2out_lb": ("b2out", "bottom", True),
+    "selp_l":   ("selp", "bottom", False),
+    "selp_lb":  ("selp", "bottom", True),
+    "seln_l":   ("seln", "bottom", False),
+    "seln_lb":  ("seln", "bottom", True),
+    "selcm_l":  ("selcm", "bottom", False),
+    "selcm_lb": ("selcm", "bottom", True),
+}
+
+
+def _switch_points(states, opening, vdd, complement):
+    """PWL points of a switch drive from its on/off state per slot."""
+    level = (lambda on: 0.0 if on else vdd) if complement else (lambda on: vdd if on else 0.0)
+    points = [(0.0, level(states[0]))]
+    for slot in range(1, len(states)):
+        if states[slot] != states[slot - 1]:
+            start = edge(slot) + (opening if states[slot - 1] else CLOSE)
+            points += [(start, level(states[slot - 1])), (start + DRIVE_EDGE, level(states[slot]))]
+    return points
+
+
+def drive_points(schedule, vdd, ck1_slot_parity):
+    """{node: PWL points} of every phase_gen output for a list of phase names.
+
+    ck1 is high in the slots whose index has the given parity, ck2 in the others.
+    """
+    _check(schedule)
+    found = {}
+    for node, (signal, side, complement) in DRIVES.items():
+        states = [signal in ACTIVE[name] for name in schedule]
+        found[node] = _switch_points(states, OPEN_TOP if side == "top" else OPEN_BOTTOM, vdd, complement)
+    for node, parity in (("ck1", ck1_slot_parity), ("ck2", 1 - ck1_slot_parity)):
+        states = [slot % 2 == parity for slot in range(len(schedule))]
+        points = [(0.0, vdd if states[0] else 0.0)]
+        for slot in range(1, len(states)):
+            start = edge(slot) + (CK_OPEN if states[slot - 1] else CK_CLOSE)
+            points += [(start, vdd if states[slot - 1] else 0.0), (start + DRIVE_EDGE, vdd if states[slot] else 0.0)]
+        found[node] = points
+    found["ota_en"] = [(0.0, vdd if "bias_en" in ACTIVE[schedule[0]] else 0.0)]
+    strobe = [(0.0, 0.0)]
+    for slot, name in enumerate(schedule):
+        if "cmp" in ACTIVE[name]:
+            rise, fall = edge(slot) + STROBE_RISE, edge(slot + 1) + STROBE_FALL
+            strobe += [(rise, 0.0), (rise + DRIVE_EDGE, vdd), (fall, vdd), (fall + DRIVE_EDGE, 0.0)]
+    found["strobe"] = strobe
+    return found
+
+
+def drive_sources(schedule, vdd, ck1_slot_parity):
+    """SPICE sources of every phase_gen output, each through 200 ohm as from a kit gate."""
+    lines = []
+    for node, points in drive_points(schedule, vdd, ck1_slot_parity).items():
+        lines += [f"Vdrv_{node} drv_{node} 0 pwl({pwl(points)})", f"Rdrv_{node} drv_{node} {node} 200"]
+    return "\n".join(lines)
