@@ -153,6 +153,8 @@ end
 let power = v(vdda)*(-i(vdda) - 10e-6)*1e3
 echo "output_cm_v = $&cm_out"
 echo "ota_power_mw = $&power"
+let taps = (v(tapp) - v(tapn))*1e3
+echo "ladder_taps_mv = $&taps"
 
 * gain at output common mode
 ac dec 20 1 1e10
