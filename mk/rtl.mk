@@ -7,7 +7,7 @@ VVP            ?= vvp
 SEQUENCER_RTL  := rtl/poicyc_sequencer.sv
 SEQUENCER_TEST := tests/rtl/tb_sequencer.sv
 
-.PHONY: rtl-test
+.PHONY: rtl-test seq-bench
 
 # d_cosim takes the ports of the only top module, in declaration order
 build/rtl/poicyc_sequencer.vvp: $(SEQUENCER_RTL)
@@ -20,3 +20,7 @@ build/rtl/tb_sequencer.vvp: $(SEQUENCER_TEST) $(SEQUENCER_RTL)
 
 rtl-test: build/rtl/tb_sequencer.vvp
 	$(VVP) -n $<
+
+# builds from source into build/seq_bench
+seq-bench:
+	$(PYTHON) bench/seq_bench.py

@@ -128,7 +128,8 @@ extraction of it with parallel fingers merged in build/layout/ota_merged.spice,
 which the converter benches simulate), `make layout-png`
 (doc/ota_layout.png from it), and the runs outside the rows: `make
 boot-stress`, `make first-conversion`, `make idle-conversion`, `make
-residue-probe` and `make phase-gen`.
+residue-probe` and `make phase-gen`. `make seq-bench` runs the sequencer's
+self-checking bench around the model (the seq_bench rows) in Icarus.
 
 ## Sign-off
 
@@ -153,6 +154,6 @@ The folders of the project are listed in the following table.
 | bench/ | ngspice decks and bench commands |
 | python/poicyc/ | measurement code, with tests in python/tests/ |
 | layout/ | OTA layout script, the finger merge of its extraction, and the script that draws its picture |
-| tests/ | RTL test, planted faults |
+| tests/ | RTL tests and the sequencer bench, planted faults |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | design review table, design notes, OTA layout |
