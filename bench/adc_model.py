@@ -6,7 +6,10 @@
 # tester's forced-decision search runs on the tt model, and its code is held
 # at the corner for a code-density ramp and a coherent sine. The ramp runs
 # twice, with the comparator pair at the widest split that the comparator
-# spread row allows, in both orders.
+# spread row allows, in both orders, and without the model's noise: the DNL
+# is that of the static transfer, and 20 hits a code of a noisy ramp would
+# read about 0.2 LSB of counting noise on every code. The sine keeps the
+# noise.
 
 import sys
 from pathlib import Path
@@ -25,7 +28,7 @@ SEARCH_INPUT = 0.1234
 SEARCH_CONVERSIONS = 128
 
 # code-density ramp past both ends of full scale, and a coherent sine
-RAMP_HITS = 20
+RAMP_HITS = 19.7
 RAMP_SPAN = 0.505
 SINE_POINTS = 4096
 SINE_CYCLES = 127
@@ -44,10 +47,10 @@ def search(converter):
 
 def ramp(converter, code):
     """Worst DNL and INL over the two orders of the comparator pair."""
-    steps = int(round(2 * RAMP_SPAN / LSB * RAMP_HITS))
+    steps = int(round(2 * RAMP_SPAN / LSB * RAMP_HITS))  # not a whole number a code, so no code meets a pattern
     levels = numpy.linspace(-RAMP_SPAN, RAMP_SPAN, steps)
     rows = [(level, code, 0, 1, 0) for level in levels]
-    base = converter.parameters
+    base = model.noiseless(converter.parameters)
     results = {}
     for label, sign in (("wide_high", 1), ("wide_low", -1)):
         pair = {**base, "threshold_hi": base["threshold_hi"] + sign * PAIR_SPLIT,

@@ -199,8 +199,10 @@ let closed = onoise_spectrum[20]/inoise_spectrum[20]
 let spot = inoise_spectrum[60]*1e9
 setplot $totals
 let noise_uv = onoise_total/closed*1e6
+let output_uv = onoise_total*1e6
 echo "input_noise_nv = $&spot"
 echo "input_noise_uv = $&noise_uv"
+echo "output_noise_uv = $&output_uv"
 
 if failures > 0
   let gain_lf = 0

@@ -163,7 +163,10 @@ module poicyc_stage (
     // Phases
     // ==========================================================================
     // The controls change on the rising edge; each phase starts from the
-    // output that the last one reached and heads for its own target.
+    // output that the last one reached and heads for its own target. The
+    // first amplify takes the charge held on C1 and C2, so the OTA's noise in
+    // hold reaches only the comparators; a recurring amplify takes the
+    // transfer output that C1 and C2 sampled.
 
     typedef enum logic [2:0] {PARKED, TRACK, HOLD, AMPLIFY, TRANSFER} phase_t;
 
@@ -172,7 +175,7 @@ module poicyc_stage (
     real    start      = 0.0;      // output at the phase's start
     real    target     = 0.0;
     real    residue    = 0.0;      // last amplify output, held on C3 in transfer
-    real    sampled    = 0.0;
+    real    held       = 0.0;      // C1 and C2 charge after sampling, as a voltage
     integer decision;
 
     always @(posedge clk) begin
@@ -198,12 +201,13 @@ module poicyc_stage (
             PARKED, TRACK: target = 0.0;
             HOLD: begin
                 if (last_phase != TRACK) $fatal(1, "poicyc_stage: hold without track at %0t", $time);
-                sampled = sampling_gain * (vin + sampling_cubic * vin * vin * vin) + gaussian(noise_sampling);
-                target  = sampled + hold_offset + gaussian(noise_hold);
+                held   = sampling_gain * (vin + sampling_cubic * vin * vin * vin) + gaussian(noise_sampling)
+                       + hold_offset;
+                target = held + gaussian(noise_hold);
             end
             AMPLIFY:
                 if (last_phase == HOLD)
-                    target = trimmed(first_gain, trim) * start
+                    target = trimmed(first_gain, trim) * held
                            - decision * first_dac * (trimmed(first_gain, trim) - 1.0) / (first_gain - 1.0)
                            + first_offset + gaussian(noise_amplify);
                 else if (last_phase == TRANSFER)

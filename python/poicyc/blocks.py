@@ -71,7 +71,7 @@ def stage_body(run, vdd):
     return "\n".join([
         phases.drive_sources(run.phases, vdd, CK1_SLOT_PARITY),
         phases.input_sources(run.inputs),
-        f".tran 0.1n {stop * 1e9:.2f}n",
+        f".tran 0.5n {stop * 1e9:.2f}n",
         ".control",
         *_trim_alters(run, vdd),
         "save v(outp) v(outn)",
@@ -107,7 +107,9 @@ def _phase_window(run, name, phase, count):
 def settling(time, output, window):
     """(slew in V/ns, time constant in ns) of an output moving within a window.
 
-    The slew is the steepest slope; the time constant comes from the error
+    The slew is the steepest slope once the output has moved a tenth of the
+    step, past the charge sharing at the switch edges; where the step is too
+    small to slew it is a lower bound. The time constant comes from the error
     against the final value while it falls from a fifth of the step to 1 mV.
     """
     start, end = window
@@ -119,10 +121,13 @@ def settling(time, output, window):
     step = error[0]
     if step < 0.02:
         raise MeasurementError(f"a settling step of {step * 1e3:.1f} mV is too small to read")
-    slew = float(numpy.max(numpy.abs(numpy.diff(values) / numpy.diff(moments)))) * 1e-9
+    moved = numpy.nonzero(error < 0.9 * step)[0]
+    if not len(moved) or moved[0] >= len(values) - 2:
+        raise MeasurementError("the output does not move within the window")
+    later = slice(moved[0], None)
+    slew = float(numpy.max(numpy.abs(numpy.diff(values[later]) / numpy.diff(moments[later])))) * 1e-9
     tail = (error < 0.2 * step) & (error > 1e-3)
-    first = numpy.argmax(tail)
-    tail &= numpy.arange(len(error)) >= first
+    tail &= numpy.arange(len(error)) >= numpy.argmax(tail)
     if tail.sum() < 5:
         raise MeasurementError("the settling tail holds too few time points")
     slope, _ = numpy.polyfit(moments[tail] * 1e9, numpy.log(error[tail]), 1)
@@ -153,9 +158,10 @@ def stage_figures(run, data):
     found["first_dac"] = _within("first DAC step", first_dac, 0.4, 0.6)
     found["first_offset"] = first_offset
 
-    # transfer output = gt r + ot
+    # transfer output = gt r + ot, from the conversion that gives the recurring
+    # gain, so that gt K is exactly its residue ratio; the transfer error is
+    # not a straight line over the whole range (design note 5.2)
     pairs = [(read("recurring", "amp0", count), read("recurring", "xfr", count)) for count in (1, 2)]
-    pairs.append((read("plus", "amp+"), read("plus", "xfr")))
     transfer_gain, transfer_offset = _solve([[residue, 1] for residue, _ in pairs], [out for _, out in pairs], "transfer")
     found["transfer_gain"] = _within("transfer gain", transfer_gain, 0.95, 1.05)
     found["transfer_offset"] = transfer_offset
@@ -210,27 +216,28 @@ def printed(log, name):
 
 
 def ota_figures(log):
-    figures = {name: printed(log, name) for name in ("dc_gain_db", "ugf_mhz", "input_noise_nv", "ladder_taps_mv")}
+    figures = {name: printed(log, name) for name in ("dc_gain_db", "ugf_mhz", "output_noise_uv", "ladder_taps_mv")}
     if figures["dc_gain_db"] <= 0:
         raise MeasurementError("the OTA bench reports a failed operating point")
     return figures
 
 
 def noise_estimates(ota, kelvin):
-    """rms differential noise of each phase in V, from the OTA's input noise and kT/C.
+    """rms differential noise of each phase in V, from the OTA bench's output
+    noise in the transfer loop and kT/C.
 
-    A phase's closed loop passes the input noise density over pi/2 of its
-    bandwidth, beta times the OTA's unity-gain frequency, scaled by 1/beta^2.
+    The closed loop's output noise grows as 1/beta, so the transfer figure is
+    scaled to the other phases. The hold output's noise reaches only the
+    comparators, because amplify takes the charge on C1 and C2.
     """
-    density = (ota["input_noise_nv"] * 1e-9) ** 2
-    unity = ota["ugf_mhz"] * 1e6
-    loop = {phase: density * math.pi / 2 * unity / beta for phase, beta in BETA.items()}
+    transfer = (ota["output_noise_uv"] * 1e-6) ** 2
+    scaled = {phase: transfer * BETA["transfer"] / beta for phase, beta in BETA.items()}
     thermal = lambda capacitance: 2 * BOLTZMANN * kelvin / capacitance  # noqa: E731
     return {
         "noise_sampling": math.sqrt(thermal(C12)),
-        "noise_hold": math.sqrt(loop["hold"]),
-        "noise_amplify": math.sqrt(loop["amplify"] + thermal(C3)),
-        "noise_transfer": math.sqrt(loop["transfer"] + thermal(C12)),
+        "noise_hold": math.sqrt(scaled["hold"]),
+        "noise_amplify": math.sqrt(scaled["amplify"] + thermal(C3)),
+        "noise_transfer": math.sqrt(scaled["transfer"] + thermal(C12)),
     }
 
 
