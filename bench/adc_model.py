@@ -69,13 +69,13 @@ def sine(converter, code):
 
 
 def input_noise_uv(parameters):
-    """Input-referred noise estimate: sampling and hold noise, then every
-    later phase divided by the gain ahead of it."""
-    gain = parameters["first_gain"]
-    total = parameters["noise_sampling"] ** 2 + parameters["noise_hold"] ** 2
+    """Input-referred noise estimate: the sampled noise, then the amplify and
+    transfer noise of every cycle divided by the gain ahead of it. The hold
+    output's noise reaches only the comparators."""
+    total = parameters["noise_sampling"] ** 2
     ahead = 1.0
     for cycle in range(8):
-        ahead *= gain if cycle == 0 else parameters["recurring_gain"]
+        ahead *= parameters["first_gain"] if cycle == 0 else parameters["recurring_gain"]
         total += (parameters["noise_amplify"] ** 2 + parameters["noise_transfer"] ** 2) / ahead ** 2
     return numpy.sqrt(total) * 1e6
 
@@ -99,6 +99,11 @@ def main():
     corner_model = model.Converter(image, folder, model.model_parameters(corner_figures), "corner")
     densities = ramp(corner_model, code)
     spectrum = sine(corner_model, code)
+
+    lines = [f"# stage model parameters at {settings['corner']} from adc_model's block runs, with the trim code",
+             "# that the forced-decision search found on the tt model"]
+    lines += [f"{name} {value:.9g}" for name, value in model.model_parameters(corner_figures).items()]
+    (folder / "model.params").write_text("\n".join(lines + [f"trim_code {code}", ""]))
 
     for name, value in sorted(corner_figures.items()):
         print(f"param_{name} = {value:.9g}")

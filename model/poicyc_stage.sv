@@ -93,8 +93,10 @@ module poicyc_stage (
         else $fatal(1, "poicyc_stage: unknown parameter %0s", name);
     endtask
 
+    // A parameter file holds 'name value' lines; '#' starts a comment line.
     initial begin : load
         string          path;
+        string          text;
         reg [8*40-1:0]  name;
         real            value;
         integer         file, count, line;
@@ -103,9 +105,10 @@ module poicyc_stage (
             file = $fopen(path, "r");
             if (file == 0) $fatal(1, "poicyc_stage: cannot open %0s", path);
             line = 0;
-            while (!$feof(file)) begin
+            while ($fgets(text, file)) begin
                 line = line + 1;
-                count = $fscanf(file, "%s %f\n", name, value);
+                if (text.len() == 0 || text[0] == "#" || text[0] == "\n") continue;
+                count = $sscanf(text, "%s %f", name, value);
                 if (count != 2) $fatal(1, "poicyc_stage: %0s line %0d is not 'name value'", path, line);
                 set_parameter(name, value);
             end

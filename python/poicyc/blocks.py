@@ -19,6 +19,9 @@ from .table import MeasurementError, read_wrdata
 STAGE_FILES = ["spice/stage.spice", "bench/stage_board.inc"]
 OTA_DECK = "bench/ota_ac.sp"
 
+# The stage run starts from a DC operating point in pretrack, so one pretrack
+# slot ahead of the first conversion gives the same figures as five.
+STAGE_LEAD = ["pre"]
 REFERENCE_CODE = 64
 SLOPE_CODE = 0
 
@@ -46,7 +49,7 @@ BETA = {"hold": 0.9, "amplify": 0.45, "transfer": 0.8}
 def stage_plan():
     """Conversions of the stage run. Each one starts with pretrack and takes an
     even number of slots, so every amplify phase meets the same CMFB clock."""
-    run = gains.Plan()
+    run = gains.Plan(STAGE_LEAD)
     run.add("recurring", -0.05, gains.RECURRING, REFERENCE_CODE)
     run.add("plus", 0.45, ["pre", "track", "hold", "amp+", "xfr", "amp+"], REFERENCE_CODE)
     run.add("minus", -0.45, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)

@@ -36,7 +36,8 @@ READ_BEFORE = 0.5e-9
 class Plan:
     """Slots of a run with their input and trim code, and the slots of each conversion by name."""
 
-    def __init__(self):
+    def __init__(self, lead=LEAD):
+        self.lead = list(lead)
         self.phases = []
         self.inputs = []
         self.codes = []
@@ -45,9 +46,9 @@ class Plan:
 
     def add(self, name, vin, schedule, code):
         if not self.names:
-            self.phases += LEAD
-            self.inputs += [vin] * len(LEAD)
-            self.codes += [code] * len(LEAD)
+            self.phases += self.lead
+            self.inputs += [vin] * len(self.lead)
+            self.codes += [code] * len(self.lead)
         self.start[name] = len(self.phases)
         self.names.append(name)
         self.phases += schedule
