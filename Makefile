@@ -16,6 +16,7 @@ rtl: build/rtl/poicyc_sequencer.vvp
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ==============================================================================
 # Tools

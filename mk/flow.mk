@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# flow.mk                  sequencer through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+# every run empties build/flow first
+flow:
+	$(PYTHON) flow/seq_flow.py
