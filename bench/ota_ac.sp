@@ -165,6 +165,10 @@ meas ac unity_hz when gain_db=0
 let gain_lf = gain_at_10hz
 let unity = unity_hz/1e6
 echo "ugf_mhz = $&unity"
+let phase_deg = 180/pi*cph(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac.txt gain_db phase_deg
 
 * gain with each output 0.25 V off common mode, both ways
 foreach shift 0.5 0

@@ -26,6 +26,9 @@ save v(outp) v(outn) v(xst.xota.foldn) v(xst.xota.ngatep) v(xst.xota.ngaten) v(x
 run
 let residue = v(outp) - v(outn)
 let common = 0.5*(v(outp) + v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata residue_step.txt residue common
 let cascode_vds = v(outn) - v(xst.xota.foldn)
 let sink_vds = v(xst.xota.foldn)
 meas tran before find residue at=324n

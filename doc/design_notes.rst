@@ -533,3 +533,60 @@ the least NMOS cascode current during the 1 V step as 34.1 uA at slow and
 30.4 uA at slow_cold, so no cascode turns off (finding DR5). The low side's
 cascode ends 39 mV under PSP's Vdsat at slow and 15 mV over it at slow_cold,
 and its sink 33 and 66 mV over; the residue still settles (design note 2.18).
+
+5 Converter model
+-----------------
+
+5.1 Block parameters and the CMFB clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's gains, offsets, DAC steps and settling come from one stage
+transient of 27 clocks (python/poicyc/blocks.py): four conversions at trim
+codes 64 and 0 with inputs of -0.05, +0.45 and -0.45 V, and d = 0, +1 and -1
+in the first cycle. The switches are driven by sources timed as phase_gen's
+outputs at tt (top plates open 0.85 ns after the edge, bottom plates 1.0 ns,
+closing at 2.05 ns) instead of phase_gen itself, because phase_gen's 336 kit
+transistors made the run 3.7 times longer (136 against 37 CPU seconds for 29
+clocks at tt). On the same plan the residues of the two runs agree within
+10 uV and the recurring gain within 0.05 %. The run starts from a DC
+operating point in pretrack, and one pretrack clock ahead of the first
+conversion gives the same parameters as five (within 1e-6).
+
+The recurring gain depends on which CMFB capacitor set the amplify phases
+meet (note 3.1), so the stage run must meet the converter's. A converter run
+at tt (adc_agree's deck stopped at 1.8 us, ck1 and the amplify selects saved)
+has ck1 low in every amplify phase of conversions that start right after the
+24-clock wait, and the stage run drives ck1 that way. adc_agree reads ck1 in
+the amplify phases of its own transistor run at every corner and stops if it
+differs. On the same stage plan the other set gave a recurring gain 0.20 %
+higher (1.98732 against 1.98339 at code 64, tt).
+
+5.2 Transfer error of the drawn OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first fit took the transfer gain from three transfers of two conversions
+and gave a recurring gain 0.51 % away from the residue ratio of one
+conversion. The transfer output misses the residue by -0.17 mV at -0.1 V,
++0.38 mV at -0.2 V and -0.01 mV at +0.4 V (tt), so the error is not a
+straight line in the residue. The transfer gain and offset are now fitted on
+the conversion that gives the recurring gain, so that their product is its
+residue ratio exactly.
+
+With the schematic OTA the transfer gain is 1.00026 at tt and 0.99988 at
+slow (adc_model with --schematic); with the drawn OTA it is 0.99463 at tt,
+0.99835 at slow, 0.99622 at slow_cold and 0.99176 at fast. The recurring
+gain at code 64 follows it: 1.98732, 1.99444, 1.99027 and 1.98175 drawn
+against 1.99890 and 1.99806 on the schematic. A trim code found at tt
+therefore leaves the recurring gain 0.3 % off at slow and at fast, which is
+what fails the DNL and ENOB rows at those corners (note 5.3). It is the same
+drawn-OTA asymmetry as finding F1.
+
+5.3 Trim search and linearity on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The forced-decision search of adc_model converts +0.1234 V with cycle 1
+forced to 0 and to +1, 128 times each with the model's noise, and bisects
+trim[6:0] on the mean code difference. It zeroes the code jump at the
+cycle-1 transitions, which is where the recurring gain and the two DAC steps
+together give the back end the first cycle's step, not exactly where the
+recurring gain is 2. At tt it finds code 41 (drawn OTA) and 60 (schematic).

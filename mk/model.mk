@@ -15,3 +15,17 @@ model-params: tools rtl layout
 
 demo-model:
 	$(PYTHON) bench/model_demo.py
+
+# ==============================================================================
+# Datasheet curves
+# ==============================================================================
+# The plots name the commit; a tree with changes is marked as such.
+DATASHEET_RUN := build/datasheet
+
+.PHONY: datasheet-plots
+
+datasheet-plots: tools rtl layout
+	signoff sim $(CONFIG) adc_model --corner tt -j 1 --out $(DATASHEET_RUN)/adc_model
+	signoff sim $(CONFIG) ota_ac --corner tt -j 1 --out $(DATASHEET_RUN)/ota_ac
+	signoff sim $(CONFIG) residue_settle --corner slow -j 1 --out $(DATASHEET_RUN)/residue_settle
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) $$(git describe --always --dirty)

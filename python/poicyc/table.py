@@ -13,15 +13,18 @@ class MeasurementError(Exception):
     """A simulation result that can't be read or doesn't make sense."""
 
 
-def read_wrdata(path, names):
-    """Columns of a table written with wr_singlescale and wr_vecnames, by vector name."""
+def read_wrdata(path, names, scale="time"):
+    """Columns of a table written with wr_singlescale and wr_vecnames, by vector name.
+
+    The first column is the analysis's scale: time, or frequency for .ac.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such table")
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: the first column must be time, not {header[:1]}")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: the first column must be {scale}, not {header[:1]}")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
     except ValueError as error:
@@ -30,13 +33,13 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: rows do not match the header of {len(header)} columns")
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: non-finite values or time running backwards")
+        raise MeasurementError(f"{path}: non-finite values or {scale} running backwards")
     # a node voltage is written as v(name), a vector made with let as name
     found = {re.sub(r"^v\(([\w.]+)\)$", r"\1", name).lower(): column for column, name in enumerate(header)}
-    missing = [name for name in ["time", *names] if name.lower() not in found]
+    missing = [name for name in [scale, *names] if name.lower() not in found]
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
-    return {name: data[:, found[name.lower()]] for name in ["time", *names]}
+    return {name: data[:, found[name.lower()]] for name in [scale, *names]}
 
 
 def figures(text):
