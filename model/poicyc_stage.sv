@@ -42,6 +42,7 @@ module poicyc_stage (
     real first_dac        = 0.5;
     real transfer_gain    = 1.0;
     real transfer_offset  = 0.0;
+    real transfer_error [3] = '{0.0, 0.0, 0.0};  // after a decision of -1, 0, +1 in the phase
     real recurring_gain   = 2.0;    // amplify output to the next, at trim_reference
     real recurring_offset = 0.0;
     real recurring_dac    = 0.5;
@@ -69,6 +70,9 @@ module poicyc_stage (
         else if (name == "first_dac")        first_dac        = value;
         else if (name == "transfer_gain")    transfer_gain    = value;
         else if (name == "transfer_offset")  transfer_offset  = value;
+        else if (name == "transfer_minus")   transfer_error[0] = value;
+        else if (name == "transfer_zero")    transfer_error[1] = value;
+        else if (name == "transfer_plus")    transfer_error[2] = value;
         else if (name == "recurring_gain")   recurring_gain   = value;
         else if (name == "recurring_offset") recurring_offset = value;
         else if (name == "recurring_dac")    recurring_dac    = value;
@@ -231,7 +235,8 @@ module poicyc_stage (
     // Comparators
     // ==========================================================================
     // Both decide on the falling edge of hold and transfer phases and keep
-    // their outputs until the next strobe.
+    // their outputs until the next strobe. The transfer output that C1 and C2
+    // sample carries an error that follows the decision of its own strobe.
 
     real strobed;
 
@@ -245,6 +250,7 @@ module poicyc_stage (
             strobed = settled(start, target, PERIOD_NS / 2 - gap);
             cmp_hi  = strobed > threshold_hi;
             cmp_lo  = strobed > threshold_lo;
+            if (phase == TRANSFER) target += transfer_error[cmp_hi ? 2 : (cmp_lo ? 1 : 0)];
         end
     end
 

@@ -161,13 +161,21 @@ def stage_figures(run, data):
     found["first_dac"] = _within("first DAC step", first_dac, 0.4, 0.6)
     found["first_offset"] = first_offset
 
-    # transfer output = gt r + ot, from the conversion that gives the recurring
-    # gain, so that gt K is exactly its residue ratio; the transfer error is
-    # not a straight line over the whole range (design note 5.2)
-    pairs = [(read("recurring", "amp0", count), read("recurring", "xfr", count)) for count in (1, 2)]
-    transfer_gain, transfer_offset = _solve([[residue, 1] for residue, _ in pairs], [out for _, out in pairs], "transfer")
-    found["transfer_gain"] = _within("transfer gain", transfer_gain, 0.95, 1.05)
-    found["transfer_offset"] = transfer_offset
+    # The transfer output misses the residue by an amount that follows the
+    # comparators' decision in that phase, not a straight line in the residue
+    # (design note 5.2), so the transfer is taken as unity with one error for
+    # each decision: -0.2 V (d = -1) and -0.1 V (d = 0) from the recurring
+    # conversions, +0.4 V (d = +1) from the plus conversion.
+    transfers = {"minus": [("recurring", 2), ("slope", 2)], "zero": [("recurring", 1), ("slope", 1)]}
+    for label, places in transfers.items():
+        found[f"transfer_{label}"] = float(numpy.mean([read(name, "xfr", count) - read(name, "amp0", count)
+                                                       for name, count in places]))
+    found["transfer_plus"] = read("plus", "xfr") - read("plus", "amp+")
+    for label in ("minus", "zero", "plus"):
+        _within(f"transfer error after d = {label}", found[f"transfer_{label}"], -0.01, 0.01)
+    found["transfer_gain"] = 1.0
+    found["transfer_offset"] = 0.0
+    transfer_gain = 1.0
 
     # next residue = K (transfer output) - d D + c, K = G / gt
     def recurring(name):

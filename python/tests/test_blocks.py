@@ -13,7 +13,7 @@ from poicyc.table import MeasurementError
 KNOWN = {
     "sampling_gain": 0.998, "sampling_cubic": 0.004, "hold_offset": 0.0012,
     "first_gain": 2.012, "first_dac": 0.503, "first_offset": -0.0007,
-    "transfer_gain": 0.996, "transfer_offset": 0.0009,
+    "transfer_minus": 0.00037, "transfer_zero": -0.00016, "transfer_plus": -0.00002,
     "recurring_gain": 1.987, "recurring_offset": -0.0004, "recurring_dac": 0.497,
     "recurring_gain_code0": 2.021,
 }
@@ -44,10 +44,10 @@ def synthetic_run():
         elif phase.startswith("amp") and previous == "hold":
             value = KNOWN["first_gain"] * held - decision * KNOWN["first_dac"] + KNOWN["first_offset"]
         elif phase.startswith("amp"):
-            ratio = gain_at(code) / KNOWN["transfer_gain"]
-            value = ratio * last - decision * KNOWN["recurring_dac"] + KNOWN["recurring_offset"]
+            value = gain_at(code) * last - decision * KNOWN["recurring_dac"] + KNOWN["recurring_offset"]
         else:
-            value = KNOWN["transfer_gain"] * last + KNOWN["transfer_offset"]
+            label = "plus" if last > 0.125 else ("zero" if last > -0.125 else "minus")
+            value = last + KNOWN[f"transfer_{label}"]
         targets.append(value)
         last = value
     time = numpy.arange(0, phases.edge(len(run.phases)), 0.05e-9)
