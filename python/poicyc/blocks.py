@@ -69,7 +69,7 @@ def _trim_alters(run, vdd):
     return words
 
 
-def stage_body(run, vdd):
+def stage_body(run, vdd, table_name):
     stop = phases.edge(len(run.phases))
     return "\n".join([
         phases.drive_sources(run.phases, vdd, CK1_SLOT_PARITY),
@@ -80,7 +80,7 @@ def stage_body(run, vdd):
         "save v(outp) v(outn)",
         "run",
         "set wr_singlescale", "set wr_vecnames",
-        "wrdata stage.txt v(outp) v(outn)",
+        f"wrdata {table_name} v(outp) v(outn)",
         "quit",
         ".endc",
     ])
@@ -261,9 +261,10 @@ def extract(settings, folder, temperature, label):
     folder = Path(folder)
     vdd = float(settings["vdd"])
     run = stage_plan()
-    text = ngspice.deck(f"poicyc stage parameters {label}", settings, STAGE_FILES, stage_body(run, vdd), folder)
+    text = ngspice.deck(f"poicyc stage parameters {label}", settings, STAGE_FILES,
+                        stage_body(run, vdd, f"{label}_stage.txt"), folder)
     _, stage_seconds = ngspice.run(text, folder, f"{label}_stage")
-    parameters = stage_figures(run, read_wrdata(folder / "stage.txt", ["outp", "outn"]))
+    parameters = stage_figures(run, read_wrdata(folder / f"{label}_stage.txt", ["outp", "outn"]))
 
     text = ngspice.deck(f"poicyc OTA parameters {label}", settings, [], ota_body(), folder)
     log, ota_seconds = ngspice.run(text, folder, f"{label}_ota")
