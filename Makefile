@@ -22,7 +22,7 @@ include mk/flow.mk
 # ==============================================================================
 # Tools
 # ==============================================================================
-TOOLS := ngspice iverilog vvp signoff $(PYTHON)
+TOOLS := ngspice iverilog vvp signoff openroad yosys klayout $(PYTHON)
 
 tools:
 	@for tool in $(TOOLS); do \

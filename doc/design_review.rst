@@ -8,7 +8,8 @@ Design review
 The plan was reviewed against the requirements before design work started,
 and the first converter on transistors was reviewed again from a clean-clone
 CI run (DR11 to DR16). A second reading of the plan gave three more cases
-(P1 to P3), and the gain runs of this release one more (F1). Each finding below is kept with its failing case, severity, fix,
+(P1 to P3), the gain runs one more (F1), and the model and the sequencer's
+flow of this release two more (F2, F3). Each finding below is kept with its failing case, severity, fix,
 the test or run that covers it, and its state in this release. "Open" means
 the covering test or run does not exist yet, or does not meet its limit; every
 open finding is also a row of signoff/pending.
@@ -30,8 +31,9 @@ open finding is also a row of signoff/pending.
      - Each comparator designed to 30 mV including mismatch. Last-decision DNL
        is 2(|e_hi| + |e_lo|)/Vref, so the model takes both thresholds.
      - comparator bench prints error_hi_mv, error_lo_mv and error_sum_mv at
-       8 mismatch samples; DNL known-answer test with forced thresholds
-     - open (DNL test comes with the model)
+       8 mismatch samples; adc_model runs its DNL ramp with the thresholds at
+       +-30 mV beyond the ladder's, in both orders (DR15)
+     - closed for the model: the DNL row sees the pair at every corner
    * - DR2
      - Trim step and range were given in C1 terms, half the gain terms.
      - serious
@@ -106,8 +108,9 @@ open finding is also a row of signoff/pending.
      - Noise is about 0.28 mV, not 0.2 mV.
      - minor
      - Noise term for every cycle in the model.
-     - adc_model prints the noise floor beside ENOB
-     - open (comes with the model)
+     - adc_model prints noise_uv (input-referred estimate from .noise and
+       kT/C) beside ENOB at every corner
+     - closed: the estimate is 0.32 to 0.44 mV (design note 5.3)
    * - DR11
      - The stage and converter found no operating point at slow_cold and in 4
        of 8 gain_trim samples, so those rows printed no figure.
@@ -129,7 +132,9 @@ open finding is also a row of signoff/pending.
        gains and the DAC step apart; the row is the recurring gain error.
        The first-cycle gain follows the capacitor mismatch that the trim
        corrects in the recurring gain only (design note 3.1).
-     - gain_trim at tt over 8 samples
+     - gain_trim at tt over 8 samples; make trim-transistors (the
+       forced-decision search on transistors with residue-extended codes,
+       beside the model's search on the same seed's parameters)
      - row built; the recurring gain still depends on the CMFB set (F1)
    * - DR13
      - The 1 V residue step left 5.3 mV at 35 ns at slow, with a tail that
@@ -164,8 +169,9 @@ open finding is also a row of signoff/pending.
      - serious
      - Row comparator_spread holds abs(e_hi - e_lo) to 60 mV over the mismatch
        samples; the model's DNL with the widest pair comes with the model.
-     - comparator bench, spread_mv over 8 samples at tt
-     - row built; DNL part open (comes with the model)
+     - comparator bench, spread_mv over 8 samples at tt; adc_model's DNL
+       with the pair at +30/-30 and -30/+30 mV at every corner
+     - closed: both parts built; the DNL row itself is in signoff/pending
    * - DR16
      - Start-up, idle and the first track after the parked state were not
        shown with the real sequencer.
@@ -195,8 +201,9 @@ open finding is also a row of signoff/pending.
      - serious
      - The model runs its DNL with the widest threshold pair that the spread
        row allows, including each corner's systematic error.
-     - adc_model (not built yet); the comparator spread row exists
-     - open (comes with the model)
+     - adc_model at every corner prints dnl_wide_high_lsb and
+       dnl_wide_low_lsb, and the row takes the worse
+     - closed: built (the DNL row's own state is in signoff/pending)
    * - P2
      - Nothing keeps the SC CMFB clocked during the start-up wait or while
        start is low, so the first conversion after idle may start with a
@@ -217,4 +224,30 @@ open finding is also a row of signoff/pending.
      - make boot-stress, parked cases 5 and 6 (inputs 0.90 and 0.20 V,
        plates preset at VCM), at fast
      - closed for the switch (1.247 V); edge ringing as DR6
-
+   * - F2
+     - Found by the sequencer's flow (one-off STA of the routed netlist): the
+       switch-control outputs leave the sequencer 0.76 to 0.93 ns after the
+       clock pin at slow, while phase_gen's first delay tap, before which
+       they must settle, rises about 0.76 to 0.79 ns after the edge (0.47 to
+       0.58 against 0.48 ns at typical).
+     - serious
+     - Not mended yet. Either phase_gen's first tap moves later or the
+       control outputs come from registers nearer the pins; the transistor
+       runs take the sequencer through d_cosim bridges with fixed delays and
+       do not see the race.
+     - a row on the control outputs' arrival against phase_gen's tap at the
+       slow corner (not built)
+     - open; review:F2 in signoff/pending
+   * - F3
+     - Found by the model's block runs: the transfer output misses the
+       residue by an amount that follows the comparators' decision in that
+       phase (-0.07, -0.59 and -0.38 mV for d = -1, 0 and +1 at tt, -0.14,
+       -0.95 and -0.43 mV at fast), so a transfer taken as a gain and offset
+       puts the recurring gain 0.5 % low and 0.3 % apart between corners.
+     - serious
+     - The model takes one transfer error for each decision (design note
+       5.2); the decision-dependent part comes with the drawn OTA as F1
+       does, and its mend is F1's.
+     - adc_model and adc_agree print param_transfer_minus, _zero and _plus
+       at every corner
+     - open with F1; the dnl and enob rows in signoff/pending

@@ -115,7 +115,8 @@ the planted faults and signoff/ota.toml) took about 420 and 360 CPU seconds.
 
 Two commands set up and run the project on a machine with the chip tools
 (ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT,
-KLayout's Python module in $PYTHON_EXE, Python 3 with NumPy and pytest, and
+KLayout's Python module in $PYTHON_EXE, OpenROAD, Yosys and
+OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy and pytest, and
 `signoff`):
 
     make demo     # six conversions at typical on transistors, printing input and code
@@ -128,8 +129,20 @@ extraction of it with parallel fingers merged in build/layout/ota_merged.spice,
 which the converter benches simulate), `make layout-png`
 (doc/ota_layout.png from it), and the runs outside the rows: `make
 boot-stress`, `make first-conversion`, `make idle-conversion`, `make
-residue-probe` and `make phase-gen`. `make seq-bench` runs the sequencer's
-self-checking bench around the model (the seq_bench rows) in Icarus.
+residue-probe` and `make phase-gen`.
+
+The converter model and the sequencer have targets of their own:
+
+| Target | What it does |
+|---|---|
+| `make demo-model` | converts a 4096-point sine through the model with model/poicyc_tt.params in seconds, printing ENOB and the first codes |
+| `make model-params` | runs adc_model at tt and writes model/poicyc_tt.params from it |
+| `make trim-transistors` | the forced-decision trim search on transistors at tt for mismatch sample 1, beside the model's search on that sample's parameters (about 40 CPU-minutes) |
+| `make seq-bench` | the sequencer's self-checking bench around the model, with its reset test, in Icarus |
+| `make flow` | the sequencer through OpenROAD-flow-scripts on sg13g2_stdcell, with its slack, DRC, antenna and power figures |
+| `make datasheet-plots` | runs the benches behind the datasheet's curves and writes its PNG files (needs matplotlib) |
+
+The flow's own `make lvs` fails as installed and is not used.
 
 ## Sign-off
 
@@ -151,9 +164,11 @@ The folders of the project are listed in the following table.
 |---|---|
 | spice/ | one block a file; stage.spice and poicyc.spice above them; sequencer.spice, the d_cosim wrapper |
 | rtl/ | sequencer SystemVerilog |
+| model/ | real-number stage model, the converter model around the sequencer, its conversion driver, and tt parameters |
 | bench/ | ngspice decks and bench commands |
-| python/poicyc/ | measurement code, with tests in python/tests/ |
+| python/poicyc/ | measurement code (codes, gains, trim, linearity, block parameters, model runs, flow reports), with tests in python/tests/ |
 | layout/ | OTA layout script, the finger merge of its extraction, and the script that draws its picture |
+| flow/ | the sequencer's OpenROAD flow: its script, configuration, SDC and timing script |
 | tests/ | RTL tests and the sequencer bench, planted faults |
 | signoff/ | configuration, locked limits copy, pending list |
-| doc/ | design review table, design notes, OTA layout |
+| doc/ | datasheet and its generators, design review table, design notes, OTA layout |
