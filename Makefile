@@ -55,9 +55,9 @@ pending:
 # ==============================================================================
 # Runs
 # ==============================================================================
-demo: tools rtl
-	signoff sim $(CONFIG) adc_typical --corner tt -j 1 --out build/demo
-	@echo "== conversions at tt"; cat build/demo/spec/adc_typical/tt/codes.txt
+demo: tools rtl layout
+	signoff sim $(CONFIG) demo --corner tt -j 1 --out build/demo
+	@echo "== conversion at tt"; cat build/demo/spec/demo/tt/codes.txt
 
 sim: tools rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 2

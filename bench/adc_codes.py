@@ -21,23 +21,24 @@ def report(folder, vdd, expected, same_input):
     pairs = codes.conversions(data, vdd)
     if len(pairs) != expected:
         raise table.MeasurementError(f"{len(pairs)} conversions, {expected} expected")
-    errors = codes.code_errors(pairs)
+    errors = codes.code_errors(pairs) if len(pairs) > 1 else None
     with open(Path(folder) / "codes.txt", "w") as listing:
-        for (vin, code), error in zip(pairs, errors):
-            line = f"vin {vin * 1e3:9.3f} mV   code {code:4d}   error {error:+6.2f} LSB"
+        for index, (vin, code) in enumerate(pairs):
+            line = f"vin {vin * 1e3:9.3f} mV   code {code:4d}   "
+            line += f"error {errors[index]:+6.2f} LSB" if errors is not None else f"ideal {codes.ideal_code(vin):7.2f}"
             print(line)
             listing.write(line + "\n")
     print(f"conversions = {len(pairs)}")
     if same_input:
         first = pairs[0][1]
         print(f"first_difference_lsb = {max(abs(first - code) for _, code in pairs[1:])}")
-    else:
+    elif errors is not None:
         print(f"max_error_lsb = {max(abs(errors)):.4f}")
     print(f"cpu_s = {table.analysis_seconds((Path(folder) / 'run.log').read_text()):.1f}")
 
 
 if __name__ == "__main__":
-    counts = {"adc_typical": 6, "first_conversion": 3, "idle_conversion": 2}
+    counts = {"adc_typical": 6, "first_conversion": 3, "idle_conversion": 2, "demo": 1}
     if len(sys.argv) != 2 or sys.argv[1] not in counts:
         sys.exit(f"usage: adc_codes.py {{{'|'.join(counts)}}}")
     if not {"SIGNOFF_DIR", "SIGNOFF_VDD"} <= set(os.environ):

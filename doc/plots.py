@@ -93,7 +93,7 @@ def settling_plot(folder, source):
     data = table.read_wrdata(need(folder / "residue_step.txt"), ["residue", "common"])
     time = data["time"]
     final = numpy.interp(525e-9, time, data["residue"])
-    after = (time >= 320e-9) & (time <= 400e-9)
+    after = (time >= 320e-9) & (time <= 374e-9)
     error = numpy.abs(data["residue"][after] - final) * 1e3
     fig, axes = figure("Residue error after a 1 V step, drawn OTA at slow", source)
     axes.semilogy((time[after] - 325e-9) * 1e9, numpy.maximum(error, 1e-3))

@@ -119,7 +119,7 @@ KLayout's Python module in $PYTHON_EXE, OpenROAD, Yosys and
 OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy and pytest, and
 `signoff`):
 
-    make demo     # six conversions at typical on transistors, printing input and code
+    make demo     # one conversion at typical on transistors (about 6 CPU-minutes), printing input and code
     make test     # what CI runs: RTL test, Python tests, then signoff on both configurations
 
 `.ci/run` installs the Python packages and calls `make test`. Other targets
