@@ -561,25 +561,38 @@ the amplify phases of its own transistor run at every corner and stops if it
 differs. On the same stage plan the other set gave a recurring gain 0.20 %
 higher (1.98732 against 1.98339 at code 64, tt).
 
-5.2 Transfer error of the drawn OTA
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+5.2 Transfer error that follows the decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A first fit took the transfer gain from three transfers of two conversions
-and gave a recurring gain 0.51 % away from the residue ratio of one
-conversion. The transfer output misses the residue by -0.17 mV at -0.1 V,
-+0.38 mV at -0.2 V and -0.01 mV at +0.4 V (tt), so the error is not a
-straight line in the residue. The transfer gain and offset are now fitted on
-the conversion that gives the recurring gain, so that their product is its
-residue ratio exactly.
+A first fit took the transfer as a gain and an offset from three transfers
+of two conversions, and gave a recurring gain 0.51 % away from the residue
+ratio of one conversion. The transfer output misses the residue by amounts
+that are no straight line in the residue but follow the comparators'
+decision in that phase, whose strobe falls in the middle of it: at tt
+-0.07 mV after d = -1 (residues near -0.2 V), -0.59 mV after d = 0 (near
+-0.1 V) and -0.38 mV after d = +1 (near +0.4 V), the same within 0.03 mV at
+codes 0 and 64. C1 and C2 sample that output, so the model takes the
+transfer as unity with one error for each decision, applied when the strobe
+decides (finding F3). Taken as a gain, the same residues read as a transfer
+loss of 0.54 % at tt, 0.17 % at slow, 0.38 % at slow_cold and 0.82 % at
+fast; taken by decision, the recurring gain at code 64 is 1.99806, 1.99774,
+1.99782 and 1.99822 at the four corners, within 0.03 % of each other and of
+the schematic OTA's 1.99890 and 1.99806 (tt, slow).
 
-With the schematic OTA the transfer gain is 1.00026 at tt and 0.99988 at
-slow (adc_model with --schematic); with the drawn OTA it is 0.99463 at tt,
-0.99835 at slow, 0.99622 at slow_cold and 0.99176 at fast. The recurring
-gain at code 64 follows it: 1.98732, 1.99444, 1.99027 and 1.98175 drawn
-against 1.99890 and 1.99806 on the schematic. A trim code found at tt
-therefore leaves the recurring gain 0.3 % off at slow and at fast, which is
-what fails the DNL and ENOB rows at those corners (note 5.3). It is the same
-drawn-OTA asymmetry as finding F1.
+The errors change with the corner (-0.14, -0.95 and -0.43 mV at fast, +0.01,
+-0.13 and -0.09 mV at slow) and are larger with the drawn OTA than with the
+schematic one (-0.10, -0.06 and +0.47 mV at fast), which points at the
+comparators' kick on the output common mode, which the slow CMFB loop
+restores, turned into a differential error by the drawn OTA's asymmetry as
+in finding F1. A step of 0.5 to 0.8 mV between neighbouring decisions is a
+code jump at every decision boundary of that cycle, which the trim cannot
+remove.
+
+Reading the hold outputs before the hold strobe, so that the sampling fit
+would see the charge rather than the kicked output, was tried and dropped:
+it moved the sampling cubic term from 0.0009 to 0.0039 at tt and 0.0149 at
+slow_cold, and the DNL to 0.54, 1.29 and 0.70 LSB at tt, slow_cold and fast
+(signoff sim of adc_model).
 
 5.3 Trim search and linearity on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -587,6 +600,27 @@ drawn-OTA asymmetry as finding F1.
 The forced-decision search of adc_model converts +0.1234 V with cycle 1
 forced to 0 and to +1, 128 times each with the model's noise, and bisects
 trim[6:0] on the mean code difference. It zeroes the code jump at the
-cycle-1 transitions, which is where the recurring gain and the two DAC steps
-together give the back end the first cycle's step, not exactly where the
-recurring gain is 2. At tt it finds code 41 (drawn OTA) and 60 (schematic).
+cycle-1 transitions. At tt it finds code 59 on the drawn OTA and 62 on the
+schematic one (fast corner parameters aside, the schematic's tt search gave
+60 before the transfer was taken by decision).
+
+The DNL ramp runs the model without noise (the static transfer; 20 hits a
+code of a noisy ramp read about 0.2 LSB of counting noise on every code),
+with the thresholds 30 mV beyond the ladder's either way, so the last
+decision's middle code is 60 mV of residue wider or narrower (0.24 LSB).
+That pair is the floor of about +-0.24 LSB on every code in the DNL plot.
+The attempts on the DNL and ENOB rows, each with its figures (signoff sim of
+adc_model, worst of the two pair orders):
+
+1. Transfer as gain and offset: trim code 41; DNL 0.34, 1.23, 1.08 and 0.60
+   LSB and ENOB 9.32, 8.80, 8.77 and 8.83 bit at tt, slow, slow_cold and
+   fast.
+2. Transfer by decision (this release): trim code 59; DNL 0.47, 0.42, 0.98
+   and 0.68 LSB and ENOB 9.29, 9.23, 8.96 and 8.99 bit.
+3. Holds before the strobe (dropped, note 5.2): DNL 0.54, -, 1.29 and 0.70
+   LSB.
+
+With the schematic OTA the same bench gives DNL 0.42 LSB and ENOB 9.04 bit at
+fast. The noise estimate referred to the input is 0.35 mV at tt, 0.36 mV at
+slow, 0.32 mV at slow_cold and 0.43 mV at fast; SNDR, a stretch row, is 57.7
+dB at tt and 55.7 to 57.3 dB at the other corners.
