@@ -7,7 +7,7 @@
 # at the corner for a code-density ramp and a coherent sine. The ramp runs
 # twice, with the comparator pair at the widest split that the comparator
 # spread row allows, in both orders, and without the model's noise: the DNL
-# is that of the static transfer, and 20 hits a code of a noisy ramp would
+# is that of the static transfer, and 17 hits a code of a noisy ramp would
 # read about 0.2 LSB of counting noise on every code. The sine keeps the
 # noise.
 
@@ -28,7 +28,7 @@ SEARCH_INPUT = 0.1234
 SEARCH_CONVERSIONS = 128
 
 # code-density ramp past both ends of full scale, and a coherent sine
-RAMP_HITS = 19.7
+RAMP_HITS = 16.7
 RAMP_SPAN = 0.505
 SINE_POINTS = 4096
 SINE_CYCLES = 127

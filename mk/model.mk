@@ -29,3 +29,9 @@ datasheet-plots: tools rtl layout
 	signoff sim $(CONFIG) ota_ac --corner tt -j 1 --out $(DATASHEET_RUN)/ota_ac
 	signoff sim $(CONFIG) residue_settle --corner slow -j 1 --out $(DATASHEET_RUN)/residue_settle
 	$(PYTHON) doc/plots.py $(DATASHEET_RUN) $$(git describe --always --dirty)
+
+# the electrical characteristics and power tables from the last make signoff
+.PHONY: datasheet-tables
+
+datasheet-tables:
+	$(PYTHON) doc/tables.py build/signoff/poicyc $$(git describe --always --dirty)
