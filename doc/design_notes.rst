@@ -602,10 +602,11 @@ forced to 0 and to +1, 128 times each with the model's noise, and bisects
 trim[6:0] on the mean code difference. It zeroes the code jump at the
 cycle-1 transitions. At tt it finds code 59 on the drawn OTA and 62 on the
 schematic one (fast corner parameters aside, the schematic's tt search gave
-60 before the transfer was taken by decision).
+60 before the transfer was taken by decision). The runs of attempts 1 and 2
+below used 20 hits a code; the bench now uses 16.7.
 
-The DNL ramp runs the model without noise (the static transfer; 20 hits a
-code of a noisy ramp read about 0.2 LSB of counting noise on every code),
+The DNL ramp runs the model without noise (the static transfer; 17 hits a
+code of a noisy ramp read about 0.25 LSB of counting noise on every code),
 with the thresholds 30 mV beyond the ladder's either way, so the last
 decision's middle code is 60 mV of residue wider or narrower (0.24 LSB).
 That pair is the floor of about +-0.24 LSB on every code in the DNL plot.
