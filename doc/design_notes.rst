@@ -352,10 +352,11 @@ The split comes with the drawn OTA. gain_trim without mismatch at tt
 (signoff sim on 273ebae) gave, with the schematic OTA and its estimated wire
 loads, 2.000093 on the search parity and 2.000123 one clock later at code 61
 (0.0015 % apart), and with the extracted OTA 2.000072 and 2.004580 at code 31
-(0.225 % apart). Which parasitic does it is not isolated yet. Two candidates
-are the drawn OTA's unequal input parasitics (Magic's extraction: inp to tail
-12.0 fF, inn to tail 4.75 fF), which turn a common-mode kick of the CMFB swap
-into a differential one, and unequal wiring of the two capacitor sets. A phase_gen change that set
+(0.225 % apart). The two candidates were the drawn OTA's unequal input
+parasitics (Magic's extraction: inp to tail 12.0 fF, inn to tail 4.75 fF),
+which turn a common-mode kick of the CMFB swap into a differential one, and
+unequal wiring of the two capacitor sets; note 3.1.1 isolates the first and
+gives the layout change. A phase_gen change that set
 the counter in the track phase was tried and dropped: the track phase lasts
 two clocks, so the counter stopped for three phases, which the phase_gen
 bench reads as missing swaps (ck_gap_min 0 at every corner).
@@ -397,6 +398,91 @@ ran from 1.973 to 2.028 at the chosen code, lowest in the sample that needed
 the highest code, so it follows the capacitor mismatch that the trim
 corrects in the recurring gain only. It scales the whole transfer and does
 not set linearity.
+
+3.1.1 Unequal input wiring of the drawn OTA
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The transfer gain and the CMFB set dependence came from the wiring of the
+OTA inputs. In the drawn OTA before this change, the following figures were
+read from the stage run of adc_model (signoff sim, one corner each, the code
+64 recurring gain, AMPLIFY_CK1 = 0 unless stated).
+
+=====================  ===========  ===========  ============
+OTA                    Corner       Transfer     Recurring
+=====================  ===========  ===========  ============
+schematic              tt           1.00026      1.99890
+schematic              fast         1.00045      1.99934
+schematic              slow         0.99988      1.99806
+schematic              slow_cold    0.99995      1.99830
+drawn, before          tt           0.99463      1.98732
+drawn, before, ck1     tt           0.99456      1.98339
+drawn, before          fast         0.99176      1.98175
+=====================  ===========  ===========  ============
+
+The extracted netlist was then edited by hand and simulated at tt. With every
+wiring capacitor of a pair of complementary nets (inp and inn, outp and outn,
+the CMFB nets, the booster nets) set to the mean of the two, the stage gave
+1.00041 and 1.99900, and 1.99894 with AMPLIFY_CK1 = 1, as the schematic does.
+The same on the input nets alone gave 1.00044 and 1.99906; on the outputs
+and the CMFB nets alone it changed nothing (0.99462, 1.98742). The mean of
+inp to vss (4.04 fF) and inn to vss (7.81 fF) alone gave 1.00003 and
+1.99816, and the mean of the two tail capacitances alone 0.99418 and 1.98652.
+The gain therefore follows the inputs' capacitance to fixed nodes, and hardly
+their capacitance to the tail, which follows the input common mode. Each
+femtofarad of difference cost about 0.13 % of gain at tt.
+
+The layout had drawn the dummies' tail strap next to the inp strap, and both
+ran side by side to the left channel (12.0 fF), while the inn strap, outermost,
+faced the next row's tie strip. The remaining pairs differed by up to 19 fF
+(foldp 143.9 fF against foldn 124.8 fF), and a clock trunk (ck2_b) ran beside
+foldp for the height of the core (10.7 fF). layout/ota.py now matches the
+wiring of the two halves (OTA layout, section 2). The attempts and their
+figures follow (adc_model as above; the run folders are under
+/work/h_ota_runs).
+
+1. Levels stacked p half, common nets, n half; common wires across both
+   channels; vss shield trunks; mirror-image rows and capacitor stubs
+   (attempt1_tt): 0.99872 and 1.99561 at tt. The inputs still differed by
+   0.8 fF to vss and 0.8 fF to the tail.
+2. A rail wire closing each end of a split stack, so that both inputs have
+   the tail strap beside them (attempt2_tt, attempt2_fast): 0.99981 and
+   1.99777 at tt, 0.99960 and 1.99745 at fast, 0.045 to 0.094 % low. The inn
+   trunk ran 3.2 um longer than the inp trunk, 0.24 fF more to foldn.
+3. Every trunk of a half as long as its image, the halves' band lines between
+   vss shield lines and as long as their images, a rail level on either side
+   of a common middle, columns on the grid so that mirrored wires share a
+   level, the booster and clamp rows reordered into mirror images
+   (attempt3_*): the inputs carry 21.40 and 21.41 fF. The figures are in the
+   following table.
+
+=====================  ===========  ===========  ============
+Run                    Corner       Transfer     Recurring
+=====================  ===========  ===========  ============
+attempt3_tt            tt           1.00041      1.99896
+attempt3_ck1_tt        tt, ck1      1.00045      1.99892
+attempt3_fast          fast         1.00049      1.99917
+attempt3_ck1_fast      fast, ck1    1.00046      1.99907
+attempt3_slow          slow         0.99997      1.99806
+attempt3_slow_cold     slow_cold    0.99985      1.99868
+=====================  ===========  ===========  ============
+
+Against the schematic the transfer gain is within -0.010 to +0.015 % and the
+recurring gain within -0.008 to +0.019 % at every corner. The two CMFB sets
+give recurring gains 0.002 % (tt) and 0.005 % (fast) apart, against 0.198 %
+before. Finding F1 is mended in the stage's gains. gain_trim and its pending row gain_error_trimmed were not run
+again; the row stays in signoff/pending until they are.
+
+The matched wiring adds capacitance: 2,598 against 2,212 fF in all, cmfb 119
+against 91 fF, tail 148 against 96 fF, each CMFB clock about 10 fF. After
+the change, signoff/ota.toml gave SIGNOFF PASS (86.25 dB at slow, UGF 120.4
+against 121.2 MHz at tt), and ota_loop gave phase margins of 60.8, 91.4 and
+60.7 degrees at slow_cold and 73.1, 91.3 and 62.0 degrees at fast (residue
+loop, CMFB, boosters), against 59.8, 90.8, 61.1 and 72.4, 90.9, 62.5 degrees
+before. ota_startup settles in 0.8 us at slow_cold, against 0.7 us before.
+Its mean output common mode alternates by 4 mV between the CMFB clock phases,
+against 2 mV before and 0.8 mV for the schematic, so the 5 mV settling
+criterion is met two to three clock periods later. Netlists that mixed the wiring
+of both layouts traced the alternation to the wiring of ck1_b and ck2_b.
 
 3.2 Operating point at slow_cold and with some mismatch draws (closed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

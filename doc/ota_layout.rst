@@ -9,8 +9,8 @@ OTA core layout
 -----------
 
 The drawn OTA is the whole of subcircuit ota in spice/ota.spice, with its two
-gain boosters and the CMFB capacitors. It measures 207.8 um by 236.6 um
-(49,200 um2 of bounding box). layout/ota.py places one-finger PCells of the
+gain boosters and the CMFB capacitors. It measures 200.6 um by 242.2 um
+(48,600 um2 of bounding box). layout/ota.py places one-finger PCells of the
 kit's SG13_dev library (nmos, pmos, rppd, cmim) and draws the wiring, ties and
 wells itself. `make layout` writes build/layout/ota.gds, and `make layout-png`
 draws doc/ota_layout.png from it.
@@ -41,36 +41,84 @@ they do not. Fingers under 0.3 um never share, because the PCell widens their
 diffusion ends. Every row ends in a dummy finger on each side, with gate,
 source and drain on the row's rail. A tie strip runs under each row, and a
 second one above the gate straps of rows taller than 18 um, for the 20 um
-latch-up distance.
+latch-up distance. A row whose two ends are mirror images with the halves
+exchanged, with common devices between them, is drawn as an exact mirror
+image: the left end is laid out finger by finger and the right end copies it
+about the row's centre.
 
 Gate straps (Metal1 under Metal2) lie above the devices and diffusion tracks
 (Metal2) below them. Every strap and track runs into a Metal3 trunk at the
-side of its block: nets of the n half (outn, foldn, ngaten and the like) take
-the channel on the right and all others the one on the left, so that the two
-halves are wired as mirror images about the block's axis, the halves' trunks
-innermost. Metal4 lines in a band under the blocks join the trunks of nets
-that leave a block. The capacitor plates reach their tracks through Metal5
-stubs, the top plates by way of TopVia1 landings under the capacitors.
+side of its block. Nets of the n half (outn, foldn, ngaten and the like) have
+their trunks in the channel on the right, innermost, and those of the p half
+mirror them on the left. The trunks of common nets lie outside the p half's,
+and a vss shield trunk lies outside each half's. The wires of common nets run
+on across the right channel to past its shield, so that they cross the n
+half's trunks as they cross the p half's, and every trunk of a half runs as
+far up and down as its image.
+
+The wires of a row are stacked in levels: the p half's, then the common
+nets', then the n half's in mirrored order. Where the two halves need levels
+of their own, a rail wire closes each end of the stack (a rail track over
+the tracks, above the tie strip under them, and the dummies' strap under the
+straps, a rail strap over them), and a common middle of more than one net
+gets a rail level on either side, so that the outermost wire of each half has
+the rail beside it. Alternate rows swap which half lies nearer the devices.
+Where the columns of one half all lie left of the centre and those of the
+other mirror them on the right (the CMFB switches, the sense resistors, the
+CMFB capacitors, the booster cascodes and loads), the two nets share a level.
+
+Metal4 lines in a band under the blocks join the trunks of nets that leave a
+block: the supplies and common nets first, then the halves' lines between
+two vss shield lines, the p half's first and the n half's in mirrored order.
+The line of a half runs as far as its image's, because the blocks that it
+joins differ in width. The capacitor plates reach their tracks through Metal5
+stubs on the outer edge of each capacitor, the top plates by way of TopVia1
+landings under the capacitors.
 
 3 Matching
 ----------
 
 The matching choices are these:
 
-* The input pair is cross-coupled over two rows (A B A B and B A B A, in units
-  of two fingers around a shared tail column), with dummies at both ends, in
-  an n-well of its own tied to the tail.
+* The input pair is interleaved over two rows in units of two fingers around
+  a shared tail column (A A B B ... B B in each row, its own mirror image with
+  the halves exchanged), with dummies at both ends, in an n-well of its own
+  tied to the tail.
 * Sinks, sources and cascodes of the two halves alternate in units of two
   fingers. Each row is mirror-symmetric about the block axis with the halves
   exchanged. The CMFB sinks (M6, M7) are spread among the main sinks (M4, M5)
   over three rows, and devices of paired rows are drawn with an even finger
   count (M4 and M5 as 38 fingers of 9.74 um for 370 um).
 * In the boosters the common-mode branch device sits at the centre of each
-  row, with the two halves on either side.
+  row, with the two halves on either side. The power-down clamps of the
+  booster outputs (MD4, MD5, MD9, MD10) sit at the two ends of their rows in
+  the bias block.
 * The CMFB capacitors form the row C3 C1 C2 C4, mirror-symmetric, so that C1
   matches C2 and C3 matches C4. No dummy capacitors are drawn.
-* The tracks of the two halves keep an extra pitch between them, and
-  alternate rows swap which half lies nearer the devices.
+* The wiring of the two halves is matched as well as the devices (section 2).
+  The tracks of the two halves keep an extra pitch between them where they
+  meet.
+
+The wiring capacitance of each pair of nets in Magic's extraction (each net's
+coupling capacitors added up, to every other net and to the substrate) is
+given in the following table. The single rows of the cascodes, sources and
+loads cannot swap their halves' track order, so the outputs, loads and fold
+nodes keep a few femtofarads of difference, nearly all of it to the supplies.
+
+=============  ===========  ===========
+Pair           p half (fF)  n half (fF)
+=============  ===========  ===========
+inp, inn       21.40        21.41
+outp, outn     99.70        100.82
+foldp, foldn   142.90       141.20
+loadp, loadn   60.14        62.47
+ngatep, -n     89.44        92.15
+pgatep, -n     89.44        87.60
+nsensep, -n    63.78        63.70
+psensep, -n    59.22        58.58
+cmoutp, -n     23.90        23.90
+cmswp, -n      13.87        13.87
+=============  ===========  ===========
 
 4 Sizes
 -------
@@ -94,18 +142,28 @@ Check       Result
 ==========  =====================================================================
 drc         no violation in the kit's KLayout decks (density and antenna
             rules not run)
-lvs         97 devices (parallel fingers merged) and 11 ports match
-pex         2,070 fF of wiring capacitance; wire resistance is not extracted
-spec        ota_dc_gain met on the extracted netlist, 83.8 dB at slow
+lvs         102 devices (parallel fingers merged) and 12 ports match
+pex         2,598 fF of wiring capacitance; wire resistance is not extracted
+spec        ota_dc_gain met on the extracted netlist, 86.25 dB at slow
 faults      ota_layout_input_well is caught by lvs
 ==========  =====================================================================
 
-The check table and the comparisons below were made on an earlier state of
-the OTA (83.8 dB at slow), before at least the booster change of design note
-2.21; the README gives the figures of the drawn OTA as it now stands (86.25 dB
-at slow). The extracted and schematic OTA in bench ota_ac compare as in the
-following table (signoff sim, four corners, schematic with its estimated wire
-loads).
+The same run gave the following ota_ac figures for the extracted OTA.
+
+==========  ================  ==============
+Corner      DC gain           UGF
+==========  ================  ==============
+tt          90.57 dB          120.4 MHz
+slow        86.25 dB          103.2 MHz
+slow_cold   93.33 dB          168.4 MHz
+fast        92.95 dB          141.4 MHz
+==========  ================  ==============
+
+The comparisons below were made on an earlier state of the OTA (83.8 dB at
+slow), before at least the booster change of design note 2.21 and the matched
+wiring of section 2. The extracted and schematic OTA in bench ota_ac compared
+as in the following table (signoff sim, four corners, schematic with its
+estimated wire loads).
 
 ==========  ================  ================  ==============  ==============
 Corner      DC gain extr.     DC gain schem.    UGF extr.       UGF schem.

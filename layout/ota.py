@@ -57,14 +57,58 @@ def right_side(net):
     return net.endswith("n") and complement(net) is not None
 
 
-def spaced(nets, first, step, flip=False):
-    """Positions from first on in steps, with one step more between the two halves' nets. flip puts the n half first."""
-    found, at, previous = {}, first, None
-    for net in sorted(dict.fromkeys(nets), key=lambda net: right_side(net) != flip):
-        if previous is not None:
-            at += step * (2 if complement(net) == previous else 1)
-        found[net], previous = at, net
+def spaced(nets, first, step, flip=False, pairs=(), guards=None):
+    """Levels from first on in steps: the p half's nets, then common nets and pairs, then the n half's nets in mirrored
+    order, so that each half has the common nets on one side. flip reverses the order. A pair shares one level, and
+    complements that meet get one step more between them. Where both halves border a middle of more than one net,
+    a level is kept free on either side of it for a rail guard, and its position is added to guards."""
+    nets = list(dict.fromkeys(nets))
+    paired = {net for pair in pairs for net in pair}
+    upper = [net for net in nets if net not in paired and not right_side(net) and complement(net) in nets]
+    lower = [complement(net) for net in reversed(upper)]
+    middle = []
+    for net in nets:
+        pair = next((pair for pair in pairs if net in pair), None)
+        if pair and pair not in middle:
+            middle.append(pair)
+        elif not pair and net not in upper and net not in lower:
+            middle.append((net,))
+    if upper and len(middle) > 1 and guards is not None:
+        middle = [None, *middle, None]
+    slots = [(net,) for net in upper] + middle + [(net,) for net in lower]
+    if flip:
+        slots.reverse()
+    found, at = {}, first
+    for n, slot in enumerate(slots):
+        if n:
+            previous = slots[n - 1]
+            meet = slot and previous and len(slot) == len(previous) == 1 and complement(slot[0]) == previous[0]
+            at += step * (2 if meet else 1)
+        if slot:
+            found.update({net: at for net in slot})
+        else:
+            guards.append(at)
     return found
+
+
+def apart(nets, pairs):
+    """Whether some net and its complement lie on levels of their own."""
+    paired = {net for pair in pairs for net in pair}
+    return any(complement(net) in nets and net not in paired for net in nets)
+
+
+def mirrored_pairs(reach, centre, clearance):
+    """Complementary nets whose wires lie mirrored about the centre, the p half's left of it, so they can share a level."""
+    pairs = []
+    for net, xs in reach.items():
+        other = complement(net)
+        if right_side(net) or other not in reach:
+            continue
+        image = sorted(2 * centre - x for x in reach[other])
+        if max(xs) < centre - clearance and len(xs) == len(image) and \
+                all(abs(one - two) < GRID for one, two in zip(sorted(xs), image)):
+            pairs.append((net, other))
+    return pairs
 
 
 # ==============================================================================
@@ -127,6 +171,25 @@ def flat_devices(path, top="ota"):
 
 PORTS, DEVICES = flat_devices(os.path.join(ROOT, "spice", "ota.spice"))
 NETS = {net for device in DEVICES.values() for net in device.nets}
+
+
+def image_net(net):
+    return complement(net) or net
+
+
+def image_device(name):
+    """The device drawn in mirror image of this one: the other half's, or itself for a common device. A dummy (None)
+    is its own image, and a device without one gives an empty name."""
+    if name is None:
+        return None
+    device = DEVICES[name]
+    image = [image_net(net) for net in device.nets]
+    for other in (name, *DEVICES):
+        candidate = DEVICES[other]
+        if candidate.model == device.model and candidate.nets == image and \
+                (candidate.w, candidate.l, candidate.ng) == (device.w, device.l, device.ng):
+            return other
+    return ""
 
 
 def fingers(name, even=False):
@@ -201,23 +264,23 @@ def plan():
         Row("nmos", "vss", interleave([("a1.M5", "a1.M6"), "a1.M7"], 1, 0)),
         Row("nmos", "vss", ["a1.M8", "a1.M10", "a1.M9"], even=False),
         Row("pmos", "vdd", ["a1.M11", "a1.M13", "a1.M12"], even=False),
-        Row("pmos", "vdd", chain("a1.M14", "a1.M15", "a1.M16"), even=False),
+        Row("pmos", "vdd", chain("a1.M14", "a1.M16", "a1.M15"), even=False),
         Row("pmos", "vdd", chain("a1.M1")),
         Row("pmos", "a1.tail", interleave([("a1.M2", "a1.M3"), "a1.M4"], 1, 0)),
     ]
     boost_p = [
         Row("nmos", "vss", chain("a2.M1")),
-        Row("nmos", "vss", ["a2.M2", "a2.M2", "a2.M5", "a2.M3", "a2.M4", "a2.M5"], even=False),
-        Row("nmos", "vss", chain("a2.M15", "a2.M16", "a2.M17"), even=False),
+        Row("nmos", "vss", ["a2.M5", "a2.M2", "a2.M3", "a2.M4", "a2.M2", "a2.M5"], even=False),
+        Row("nmos", "vss", chain("a2.M15", "a2.M17", "a2.M16"), even=False),
         Row("nmos", "vss", ["a2.M12", "a2.M14", "a2.M13"], even=False),
         Row("pmos", "vdd", ["a2.M9", "a2.M11", "a2.M10"], even=False),
         Row("pmos", "vdd", interleave([("a2.M6", "a2.M7"), "a2.M8"], 1, 0)),
     ]
     bias = [
         Row("nmos", "vss", chain("MB12", "MB11", "MB6", "MB8"), even=False),
-        Row("nmos", "vss", ["MI1", "MI3", "MI5", "MI7", "MD1", "MD2", "MD4", "MD5", "MB2"], even=False),
+        Row("nmos", "vss", ["MD4", "MI1", "MI3", "MI5", "MI7", "MD1", "MD2", "MB2", "MD5"], even=False),
         Row("rppd", "vss", ["RB1", "RB3", "RB2"]),
-        Row("pmos", "vdd", ["MI2", "MI4", "MI6", "MI8", "MD8", "MD9", "MD10", "MB4", "MB3"], even=False),
+        Row("pmos", "vdd", ["MD9", "MI2", "MI4", "MI6", "MI8", "MD8", "MB4", "MB3", "MD10"], even=False),
         Row("pmos", "vdd", chain("MB1", "MB5", "MB9", "MB10", "MB7"), even=False),
     ]
     return [("boost_n", boost_n), ("bias", bias), ("core", core), ("boost_p", boost_p)]
@@ -335,13 +398,10 @@ def outline(kind, width, length):
     return outlines[kind, width, length]
 
 
-def arrange(row):
-    """Fingers with their x and the nets on either side. A dummy at each end copies its neighbour."""
+def lay_fingers(row, items, sizes, turn=False):
+    """Fingers in a line, sharing diffusion where the nets allow. turn puts the first island's source on the left."""
     placed, previous = [], None
-    items = [None, *row.sequence, None] if row.dummies else list(row.sequence)
-    for at, name in enumerate(items):
-        other = name or (items[1] if at == 0 else items[-2])
-        width, length = finger_width(other, row.even), DEVICES[other].l
+    for name, (width, length) in zip(items, sizes):
         drain, gate, source = DEVICES[name].nets[:3] if name else (row.rail,) * 3
         shape = outline(row.kind, width, length)
         # fingers under 0.3 um have wider diffusion ends, which can't be shared
@@ -350,10 +410,50 @@ def arrange(row):
             right = drain if left == source else source
         else:
             x = previous.x + previous.outline.right + ISLAND_GAP if previous else 0.0
-            left, right = drain, source
+            left, right = (source, drain) if turn and not previous else (drain, source)
         previous = Finger(name, width, length, gate, left, right, x, shape)
         placed.append(previous)
     return placed
+
+
+def arrange(row):
+    """Fingers with their x and the nets on either side. A dummy at each end copies its neighbour. A row whose two
+    ends mirror each other, with common devices between them, is drawn as an exact mirror image about its centre."""
+    items = [None, *row.sequence, None] if row.dummies else list(row.sequence)
+    sizes = []
+    for at, name in enumerate(items):
+        other = name or (items[1] if at == 0 else items[-2])
+        sizes.append((finger_width(other, row.even), DEVICES[other].l))
+    side = 0
+    while side < len(items) // 2 and image_device(items[side]) == items[-1 - side]:
+        side += 1
+    middle = slice(side, len(items) - side)
+    if side == 0 or any(image_device(name) != name for name in items[middle]):
+        return lay_fingers(row, items, sizes)
+
+    # left end, then the common devices in the orientation that takes least room
+    left = lay_fingers(row, items[:side], sizes[:side])
+    end = left[-1]
+    centre = []
+    if items[middle]:
+        options = [lay_fingers(row, items[middle], sizes[middle], turn) for turn in (False, True)]
+        centre = min(options, key=lambda fingers: fingers[-1].x)
+        first, last = centre[0], centre[-1]
+        abut = end.width == first.width >= 0.3 and end.right == first.left and image_net(end.right) == last.right
+        step = end.outline.right_column - first.outline.left_column if abut else end.outline.right + ISLAND_GAP
+        for finger in centre:
+            finger.x += end.x + step
+        axis = (first.x + last.x + last.outline.right) / 2
+    elif end.width >= 0.3 and image_net(end.right) == end.right:
+        axis = end.x + end.outline.right_column
+    else:
+        axis = end.x + end.outline.right + ISLAND_GAP / 2
+
+    # right end in mirror image
+    right = [Finger(image_device(finger.name), finger.width, finger.length, image_net(finger.gate),
+                    image_net(finger.right), image_net(finger.left), 2 * axis - finger.x - finger.outline.right,
+                    finger.outline) for finger in reversed(left)]
+    return left + centre + right
 
 
 def arrange_resistors(row):
@@ -379,28 +479,47 @@ class RowLayout:
                 self.columns[finger.x + 0.25, "low"] = finger.left
                 self.columns[finger.x + 0.25, "high"] = finger.right
             else:
-                self.columns.setdefault((finger.x + finger.outline.left_column, "low"), finger.left)
-                self.columns.setdefault((finger.x + finger.outline.right_column, "low"), finger.right)
+                self.columns.setdefault((snap(finger.x + finger.outline.left_column), "low"), finger.left)
+                self.columns.setdefault((snap(finger.x + finger.outline.right_column), "low"), finger.right)
         rail = row.rail
         lower = [net for (x, side), net in self.columns.items() if side == "low" and net != rail]
         upper = [net for (x, side), net in self.columns.items() if side == "high"]
         self.gates = [] if self.resistors else list(dict.fromkeys(finger.gate for finger in self.fingers))
         self.height = max(finger.length if self.resistors else finger.outline.top for finger in self.fingers)
         low_pad, high_pad = (-0.43, self.height + 0.43) if self.resistors else (0.0, self.height)
-        # alternate rows put the other half's tracks nearer the devices, so both halves see the same wire
-        self.track_y = spaced(lower, low_pad - 0.65, -TRACK, flip)
-        self.tap_y = min([low_pad - 0.65 + TRACK, *self.track_y.values()]) - 0.7
-        self.upper_y = spaced(upper, high_pad + 0.65, TRACK)
-        self.strap_y = spaced(self.gates, self.height + 0.5, STRAP)
         self.left = min(finger.x for finger in self.fingers) - 0.3
         self.right = max(finger.x + (0.5 if self.resistors else finger.outline.right) for finger in self.fingers) + 0.3
+        centre = (self.left + self.right) / 2
+
+        # Where the two halves' wires need levels of their own, a rail wire closes each end of the stack (the tie
+        # strip under the tracks, the dummies' strap under the straps), so that both halves have the same neighbours.
+        # Alternate rows also put the other half nearer the devices.
+        pairs = mirrored_pairs(self.reach("low"), centre, 0.4)
+        self.shields = [low_pad - 0.65] if apart(lower, pairs) else []
+        self.track_y = spaced(lower, low_pad - 0.65 - TRACK * len(self.shields), -TRACK, flip, pairs, self.shields)
+        self.tap_y = min([low_pad - 0.65 + TRACK, *self.shields, *self.track_y.values()]) - 0.7
+        self.upper_y = spaced(upper, high_pad + 0.65, TRACK, flip, mirrored_pairs(self.reach("high"), centre, 0.4))
+        gates = {net: [finger.x + (finger.outline.gate_left + finger.outline.gate_right) / 2
+                       for finger in self.fingers if finger.gate == net] for net in self.gates}
+        signals = [net for net in self.gates if net != rail]
+        pairs = mirrored_pairs(gates, centre, 1.0)
+        self.strap_y = {rail: self.height + 0.5} if rail in self.gates else {}
+        self.strap_y |= spaced(signals, self.height + 0.5 + STRAP * len(self.strap_y), STRAP, flip, pairs, self.shields)
+        self.shields += [max([*self.strap_y.values(), *self.shields]) + STRAP] if apart(signals, pairs) else []
         self.bottom = self.tap_y - 0.6
-        self.top = max([*self.strap_y.values(), *self.upper_y.values(), high_pad + 0.3]) + 0.45
+        self.top = max([*self.strap_y.values(), *self.shields, *self.upper_y.values(), high_pad + 0.3]) + 0.45
         # tall rows get a second tie above their straps, for the latch-up distance of 20 um
         self.top_tie = self.top + 0.45 if not self.resistors and self.height - self.tap_y > 18 else None
         self.top += 1.05 if self.top_tie else 0
         self.tie = row.well if row.kind == "pmos" else rail
         self.ends = []
+
+    def reach(self, side):
+        found = {}
+        for (x, one_side), net in self.columns.items():
+            if one_side == side and net != self.row.rail:
+                found.setdefault(net, []).append(x)
+        return found
 
     def draw(self):
         cell, row = layout.create_cell(self.name), self.row
@@ -431,8 +550,10 @@ class RowLayout:
             box(cell, "poly", centre - finger.length / 2, finger.outline.top, centre + finger.length / 2, y)
             box(cell, "poly", centre - half, y - 0.15, centre + half, y + 0.15)
             box(cell, "cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
-        for net, y in self.strap_y.items():
-            xs = [finger.x + (finger.outline.gate_left + finger.outline.gate_right) / 2 for finger in self.fingers if finger.gate == net]
+        straps = [(net, y, [finger.x + (finger.outline.gate_left + finger.outline.gate_right) / 2
+                            for finger in self.fingers if finger.gate == net]) for net, y in self.strap_y.items()]
+        straps += [(row.rail, y, [self.left + 0.5, self.right - 0.5]) for y in self.shields if y > 0]
+        for net, y, xs in straps:
             box(cell, "m1", min(xs) - 0.2, y - 0.13, max(xs) + 0.2, y + 0.13)
             steps = max(1, round((max(xs) - min(xs)) / 2.0))
             for n in range(steps + 1):
@@ -443,6 +564,9 @@ class RowLayout:
         for net, y in {**self.track_y, **self.upper_y}.items():
             xs = [x for (x, side), one in self.columns.items() if one == net]
             self.ends.append((net, y, min(xs) - 0.15, max(xs) + 0.15, WIRE))
+        for y in self.shields:
+            if y < 0:
+                self.ends.append((row.rail, y, self.left, self.right, 0.36))
         for y in filter(None, (self.tap_y, self.top_tie)):
             tap(cell, self.left, self.right, y, "ntap" if row.kind == "pmos" else "ptap")
             self.ends.append((self.tie, y, self.left, self.right, 0.36))
@@ -458,16 +582,23 @@ class CapacitorRow:
     def __init__(self, row, name, flip=False):
         self.row, self.name, self.caps = row, name, list(row.sequence)
         self.pitch = max(DEVICES[cap].w for cap in self.caps) + 3.4
-        self.terminals = []
-        for n, cap in enumerate(self.caps):
-            device = DEVICES[cap]
-            top_net, bottom_net = device.nets[:2]
-            self.terminals += [(n * self.pitch - 0.1, bottom_net, "plate"), (n * self.pitch + device.w / 2, top_net, "landing")]
-        self.track_y = spaced([net for _, net, _ in self.terminals], -4.25, -TRACK, flip)
-        self.upper_y, self.gates, self.tie, self.ends = {}, [], row.rail, []
-        self.tap_y = min(self.track_y.values()) - 0.7
         self.left = -0.9
         self.right = (len(self.caps) - 1) * self.pitch + DEVICES[self.caps[-1]].w + 0.9
+        centre = (self.left + self.right) / 2
+
+        # bottom-plate stubs on the outer edge of each capacitor, so that the row is a mirror image
+        self.terminals = []
+        for n, cap in enumerate(self.caps):
+            device, x = DEVICES[cap], n * self.pitch
+            top_net, bottom_net = device.nets[:2]
+            plate = x - 0.1 if x + device.w / 2 < centre else x + device.w + 0.1
+            self.terminals += [(plate, bottom_net, "plate"), (x + device.w / 2, top_net, "landing")]
+        reach = {}
+        for x, net, _ in self.terminals:
+            reach.setdefault(net, []).append(x)
+        self.track_y = spaced(list(reach), -4.25, -TRACK, flip, mirrored_pairs(reach, centre, 1.0))
+        self.upper_y, self.gates, self.tie, self.ends = {}, [], row.rail, []
+        self.tap_y = min(self.track_y.values()) - 0.7
         self.bottom = self.tap_y - 0.6
         self.top = max(DEVICES[cap].l for cap in self.caps) + 1.05
 
@@ -501,13 +632,13 @@ class CapacitorRow:
 # Blocks, trunks and the global band
 # ==============================================================================
 # Each block is a column of rows with Metal3 trunks on either side, one for
-# each net: the n half's nets on the right, all others on the left. Nets that
-# leave a block run on Metal4 lines in a band below all blocks, one line for
-# each net.
+# each net: the n half's nets on the right, all others on the left, and a vss
+# shield outside each half's trunks. Nets that leave a block run on Metal4
+# lines in a band below all blocks, one line for each net.
 
 class Trunk:
-    def __init__(self, net, x, width):
-        self.net, self.x, self.width, self.ys = net, x, width, []
+    def __init__(self, net, x, width, block):
+        self.net, self.x, self.width, self.block, self.ys = net, x, width, block, []
 
 
 def wire_width(net):
@@ -516,23 +647,31 @@ def wire_width(net):
 
 def draw_block(name, rows, x0):
     prepared = [(CapacitorRow if row.kind == "cmim" else RowLayout)(row, f"{name}_row{n}", flip=n % 2 == 1) for n, row in enumerate(rows)]
-    nets = []
-    for one in prepared:
-        nets += [net for net in [*one.track_y, *one.upper_y, *one.gates, one.tie] if net not in nets]
-    # the halves' trunks mirror each other, innermost first, with the other nets outside them
+    nets = list(dict.fromkeys(net for one in prepared for net in [*one.track_y, *one.upper_y, *one.gates, one.tie]))
+
+    # trunks: common nets outermost on the left, then a vss shield and the p half's, innermost last; the n half's
+    # mirror them on the right, with a shield outside
     right = [net for net in nets if right_side(net)]
     halves = [complement(net) for net in right if complement(net) in nets]
-    left = [net for net in nets if not right_side(net) and net not in halves] + halves
+    common = [net for net in nets if not right_side(net) and net not in halves]
     trunks, x = {}, x0
-    for net in sorted(left, key=lambda net: net not in SUPPLIES):
-        trunks[net] = Trunk(net, x + wire_width(net) / 2, wire_width(net))
+    for net in sorted(common, key=lambda net: net not in SUPPLIES):
+        trunks[net] = Trunk(net, x + wire_width(net) / 2, wire_width(net), name)
         x += wire_width(net) + (0.6 if net in SUPPLIES else TRACK - WIRE)
+    shields = [Trunk("vss", x + WIRE / 2, WIRE, name)]
+    for net in halves:
+        x += TRACK
+        trunks[net] = Trunk(net, x + WIRE / 2, WIRE, name)
     widest = max(one.right - one.left for one in prepared)
-    axis = x + 1.0 + widest / 2
+    axis = x + WIRE + 1.0 + widest / 2
     x = axis + widest / 2 + 1.0
     for net in reversed(right):
-        trunks[net] = Trunk(net, x + WIRE / 2, WIRE)
+        trunks[net] = Trunk(net, x + WIRE / 2, WIRE, name)
         x += TRACK
+    shields.append(Trunk("vss", x + WIRE / 2, WIRE, name))
+    x += TRACK
+    # common nets' wires run on past the right shield, so that they cross both halves' trunks alike
+    far = shields[-1].x + 0.5
 
     y, previous = 0.0, None
     for one in prepared:
@@ -544,14 +683,24 @@ def draw_block(name, rows, x0):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(row_x), snap(base))))
         for net, end_y, low, high, width in one.ends:
             trunk, at = trunks[net], base + end_y
-            if trunk.x < axis:
+            if net in common:
+                box(top, "m2", trunk.x - trunk.width / 2, at - width / 2, far, at + width / 2)
+            elif trunk.x < axis:
                 box(top, "m2", trunk.x - trunk.width / 2, at - width / 2, row_x + high, at + width / 2)
             else:
                 box(top, "m2", row_x + low, at - width / 2, trunk.x + trunk.width / 2, at + width / 2)
             via(top, "m2", trunk.x, at, across=2 if net in SUPPLIES else 1)
             trunk.ys.append(at)
+            for shield in shields if net == "vss" else []:
+                via(top, "m2", shield.x, at)
+                shield.ys.append(at)
         y, previous = base + one.top, one
-    return trunks, x, axis
+
+    # shields cover every trunk of the block
+    ends = [at for trunk in trunks.values() for at in trunk.ys]
+    for shield in shields:
+        shield.ys += [min(ends), max(ends)]
+    return trunks, shields, x, axis
 
 
 def build():
@@ -559,27 +708,47 @@ def build():
     blocks = plan()
     check_plan(blocks)
     for name, rows in blocks:
-        found, x, _ = draw_block(name, rows, x)
+        found, shields, x, _ = draw_block(name, rows, x)
         for net, trunk in found.items():
             trunks.setdefault(net, []).append(trunk)
+        trunks["vss"] += shields
         x += BLOCK_GAP
 
-    # the band under the blocks
+    # The band under the blocks: supplies, common nets, then the halves' lines between two vss shields, the p half's
+    # first and the n half's in mirrored order, so that each half's lines have the same neighbours.
     lines = [net for net in trunks if len(trunks[net]) > 1]
     supplies = [net for net in lines if net in SUPPLIES]
+    signals = [net for net in lines if net not in SUPPLIES]
+    halves = [net for net in signals if complement(net) in signals]
+    common = [net for net in signals if net not in halves]
     line_y = {net: -1.5 - SUPPLY_WIRE / 2 - n * (SUPPLY_WIRE + 0.6) for n, net in enumerate(supplies)}
-    line_y |= spaced([net for net in lines if net not in SUPPLIES], -1.5 - len(supplies) * (SUPPLY_WIRE + 0.6) - WIRE / 2, -TRACK)
+    line_y |= spaced(common, -1.5 - len(supplies) * (SUPPLY_WIRE + 0.6) - WIRE / 2, -TRACK)
+    shields = [min(line_y.values()) - TRACK]
+    line_y |= spaced(halves, shields[0] - TRACK, -TRACK)
+    shields.append(min(line_y.values()) - TRACK)
+    grounds = [trunk.x for trunk in trunks["vss"]]
+    for y in shields:
+        box(top, "m4", min(grounds) - 0.3, y - WIRE / 2, max(grounds) + 0.3, y + WIRE / 2)
+        for trunk in trunks["vss"]:
+            via(top, "m3", trunk.x, y)
+            trunk.ys.append(y)
     for net in lines:
-        xs = [trunk.x for trunk in trunks[net]]
+        # a half's line runs as far as its image, since the blocks it joins differ in width
+        xs = [trunk.x for one in {net, complement(net) if net in halves else net} for trunk in trunks[one]]
         width = wire_width(net)
         box(top, "m4", min(xs) - 0.3, line_y[net] - width / 2, max(xs) + 0.3, line_y[net] + width / 2)
         for trunk in trunks[net]:
-            via(top, "m3", trunk.x, line_y[net], across=2 if net in SUPPLIES else 1)
+            via(top, "m3", trunk.x, line_y[net], across=2 if trunk.width > WIRE else 1)
             trunk.ys.append(line_y[net])
 
+    # each half's trunk runs as far as its image, so that both see the same crossings and neighbours
     for net, found in trunks.items():
         for trunk in found:
-            box(top, "m3", trunk.x - trunk.width / 2, min(trunk.ys) - 0.3, trunk.x + trunk.width / 2, max(trunk.ys) + 0.3)
+            images = [image for image in trunks.get(complement(net), []) if image.block == trunk.block]
+            trunk.span = [*trunk.ys, *(at for image in images for at in image.ys)]
+    for net, found in trunks.items():
+        for trunk in found:
+            box(top, "m3", trunk.x - trunk.width / 2, min(trunk.span) - 0.3, trunk.x + trunk.width / 2, max(trunk.span) + 0.3)
 
     # port labels on the first trunk of each port
     for port in PORTS:
