@@ -8,7 +8,7 @@ CONFIG  := signoff/poicyc.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test demo rtl rtl-test pytest signoff signoff-ota pending sim residue-probe boot-stress first-conversion idle-conversion phase-gen tools clean
+.PHONY: all test demo rtl rtl-test pytest signoff signoff-ota pending sim residue-probe boot-stress first-conversion idle-conversion phase-gen trim-transistors tools clean
 
 all: rtl
 
@@ -74,6 +74,11 @@ idle-conversion: tools rtl
 
 phase-gen: tools rtl
 	signoff sim $(CONFIG) phase_gen --corner tt,slow,slow_cold,fast -j 4
+
+# signoff sim takes no single mismatch sample, so samples 1 and 2 run side by
+# side, one core each
+trim-transistors: tools rtl layout
+	signoff sim $(CONFIG) trim_transistors --corner tt --samples 2 -j 2 --out build/trim-transistors
 
 clean:
 	rm -rf build

@@ -49,6 +49,19 @@ def conversions(table, vdd, hold=10e-9, sampled_before=0.5e-6):
     return found
 
 
+def last_decision(time, high, low, at, vdd, code):
+    """Last decision (-1, 0 or +1) of a conversion from its comparator outputs
+    at a time, hi taking precedence as in the sequencer.
+
+    Every earlier decision has an even weight in the code, so the decision
+    must have the parity of the code less mid-scale.
+    """
+    decision = 1 if logic_level(time, high, at, vdd) else 0 if logic_level(time, low, at, vdd) else -1
+    if (code - MID_CODE - decision) % 2:
+        raise MeasurementError(f"code {code} does not fit the last decision {decision:+d} read at {at * 1e9:.1f} ns")
+    return decision
+
+
 def ideal_code(vin):
     return MID_CODE + vin / LSB
 

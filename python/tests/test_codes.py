@@ -83,3 +83,27 @@ def test_valid_without_sampling_fails():
         data["trk"][:] = 0
     with pytest.raises(table.MeasurementError, match="sampling"):
         codes.conversions(waveform([(0.0, 512)], no_track), VDD)
+
+
+def comparators(high, low):
+    time = numpy.array([0.0, 10e-9, 10.1e-9, 20e-9])
+    return time, numpy.array([0, 0, high, high]) * VDD, numpy.array([0, 0, low, low]) * VDD
+
+
+@pytest.mark.parametrize("high, low, code, wanted", [(1, 1, 641, 1), (0, 1, 640, 0), (0, 0, 639, -1), (1, 0, 513, 1)])
+def test_last_decision_from_the_comparators(high, low, code, wanted):
+    time, hi, lo = comparators(high, low)
+    assert codes.last_decision(time, hi, lo, 15e-9, VDD, code) == wanted
+
+
+def test_last_decision_against_the_code_parity_fails():
+    for high, low, code in [(0, 1, 641), (1, 1, 640), (0, 0, 512)]:
+        time, hi, lo = comparators(high, low)
+        with pytest.raises(table.MeasurementError, match="does not fit"):
+            codes.last_decision(time, hi, lo, 15e-9, VDD, code)
+
+
+def test_undecided_comparator_fails():
+    time, hi, lo = comparators(1, 1)
+    with pytest.raises(table.MeasurementError, match="logic level"):
+        codes.last_decision(time, hi * 0.5, lo, 15e-9, VDD, 641)
