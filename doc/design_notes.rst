@@ -533,3 +533,65 @@ the least NMOS cascode current during the 1 V step as 34.1 uA at slow and
 30.4 uA at slow_cold, so no cascode turns off (finding DR5). The low side's
 cascode ends 39 mV under PSP's Vdsat at slow and 15 mV over it at slow_cold,
 and its sink 33 and 66 mV over; the residue still settles (design note 2.18).
+
+4.7 Trim search on transistors and on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make trim-transistors` (bench trim_transistors, tt, extracted OTA, commit
+9f5f596) runs the tester's forced-decision search on the whole converter in
+one transient. The input is 123.4 mV DC, and at every trim code that the
+bisection asks for, cycle 1 is forced to 0 and then to +1, with the trim and
+force pins moved in pretrack. Each code is extended by the last residue and
+the last decision of its conversion (design-review finding DR12), and the
+difference at a code is the extended code with 0 less the one with +1. The
+same bench extracts the block parameters of its own mismatch sample and runs
+the model's search on them (128 conversions a force level, with noise).
+`signoff sim` takes no single mismatch sample, so the target runs samples 1
+and 2 side by side, one core each. It took about 40 minutes.
+
+The codes found are given in the following table, with the CPU seconds of
+each sample (transistor search, block extraction and model).
+
+======  ====  ===============  ==========  ===========  =====
+Sample  Seed  Transistor code  Model code  Gap (codes)  CPU s
+======  ====  ===============  ==========  ===========  =====
+1       1     57               41          +16          2,372
+2       2     59               15          +44          2,422
+======  ====  ===============  ==========  ===========  =====
+
+The differences that each search measured are given in the following table,
+in LSB, at the codes that the search visited.
+
+=====  ==============  ========  ==============  ========
+Code   Sample 1        Sample 1  Sample 2        Sample 2
+       transistors     model     transistors     model
+=====  ==============  ========  ==============  ========
+8      -               -         -               +0.461
+12     -               -         -               +0.172
+14     -               -         -               +0.031
+15     -               -         -               -0.023
+16     -               -         -               -0.094
+32     +1.623          +0.609    +1.787          -1.203
+40     -               +0.172    -               -
+41     -               +0.055    -               -
+42     -               -0.125    -               -
+44     -               -0.172    -               -
+48     +0.557          -0.477    +0.700          -
+56     +0.054          -         +0.178          -
+57     -0.011          -         -               -
+58     -0.075          -         +0.042          -
+59     -               -         -0.020          -
+60     -0.202          -         -0.081          -
+64     -0.462          -1.461    -0.337          -3.258
+=====  ==============  ========  ==============  ========
+
+The two searches do not agree within one code, as DR12 asks, and this is an
+open finding. Both fall by about 0.065 LSB a code, but at the codes that both
+measured the transistors' differences lie 1.0 LSB (sample 1) and 2.9 to
+3.0 LSB (sample 2) above the model's. The transistor search lands on nearly
+the same code in both samples, while the model's moves by 26 codes. A model
+search run by hand on the same parameters, with first_dac set to
+recurring_dac, gave codes 25 and 20, so the two DAC steps that the extraction
+reads move the model's code by 16 and 5 codes. The cause of the offset has
+not been found. The block parameters of each sample are printed in its
+command.log under build/trim-transistors/spec/trim_transistors.

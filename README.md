@@ -128,7 +128,7 @@ extraction of it with parallel fingers merged in build/layout/ota_merged.spice,
 which the converter benches simulate), `make layout-png`
 (doc/ota_layout.png from it), and the runs outside the rows: `make
 boot-stress`, `make first-conversion`, `make idle-conversion`, `make
-residue-probe` and `make phase-gen`. `make seq-bench` runs the sequencer's
+residue-probe`, `make phase-gen` and `make trim-transistors`. `make seq-bench` runs the sequencer's
 self-checking bench around the model (the seq_bench rows) in Icarus.
 
 ## Sign-off
