@@ -137,7 +137,7 @@ The converter model and the sequencer have targets of their own:
 |---|---|
 | `make demo-model` | converts a 4096-point sine through the model with model/poicyc_tt.params in seconds, printing ENOB and the first codes |
 | `make model-params` | runs adc_model at tt and writes model/poicyc_tt.params from it |
-| `make trim-transistors` | the forced-decision trim search on transistors at tt for mismatch sample 1, beside the model's search on that sample's parameters (about 40 CPU-minutes) |
+| `make trim-transistors` | the forced-decision trim search on transistors at tt for mismatch samples 1 and 2, beside the model's search on each sample's parameters (about 40 CPU-minutes each, one core each) |
 | `make seq-bench` | the sequencer's self-checking bench around the model, with its reset test, in Icarus |
 | `make flow` | the sequencer through OpenROAD-flow-scripts on sg13g2_stdcell, with its slack, DRC, antenna and power figures |
 | `make datasheet-plots` | runs the benches behind the datasheet's curves and writes its PNG files (needs matplotlib) |
