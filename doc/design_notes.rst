@@ -706,8 +706,9 @@ at tt (adc_agree's deck stopped at 1.8 us, ck1 and the amplify selects saved)
 has ck1 low in every amplify phase of conversions that start right after the
 24-clock wait, and the stage run drives ck1 that way. adc_agree reads ck1 in
 the amplify phases of its own transistor run at every corner and stops if it
-differs. On the same stage plan the other set gave a recurring gain 0.20 %
-higher (1.98732 against 1.98339 at code 64, tt).
+differs. Before the OTA's halves were matched, the other set gave a
+recurring gain 0.20 % lower on the same stage plan (1.98339 against 1.98732 at
+code 64, tt); after, the two agree within 0.002 % (note 3.1.1).
 
 5.2 Transfer error that follows the decision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -748,9 +749,8 @@ slow_cold, and the DNL to 0.54, 1.29 and 0.70 LSB at tt, slow_cold and fast
 The forced-decision search of adc_model converts +0.1234 V with cycle 1
 forced to 0 and to +1, 128 times each with the model's noise, and bisects
 trim[6:0] on the mean code difference. It zeroes the code jump at the
-cycle-1 transitions. At tt it finds code 59 on the drawn OTA and 62 on the
-schematic one (fast corner parameters aside, the schematic's tt search gave
-60 before the transfer was taken by decision). The runs of attempts 1 and 2
+cycle-1 transitions. At tt it finds code 60 on the drawn OTA with matched
+halves (59 before the matching, 60 on the schematic OTA). The runs of attempts 1 and 2
 below used 20 hits a code; the bench now uses 16.7.
 
 The DNL ramp runs the model without noise (the static transfer; 17 hits a
@@ -769,7 +769,26 @@ adc_model, worst of the two pair orders):
 3. Holds before the strobe (dropped, note 5.2): DNL 0.54, -, 1.29 and 0.70
    LSB.
 
+4. Drawn OTA with matched halves (design note 3.1.1), transfer by decision:
+   trim code 60; DNL 0.38, 0.28, 0.92 and 0.50 LSB and ENOB 9.30, 9.29, 9.07
+   and 9.06 bit at tt, slow, slow_cold and fast.
+
+With the matched halves the transfer errors shrink to -0.06, -0.02 and +0.11
+mV at tt and -0.09, -0.04 and +0.38 mV at fast (d = -1, 0, +1), and the
+recurring gain at code 64 is 1.99814, 1.99813, 1.99898 and 1.99820 at the
+four corners. What is left at slow_cold sits at the cycle-1 transitions
+(codes 415 and 609 with the pair at -30/+30 mV): there the first amplify's
+DAC step is 0.50054 V against a recurring one of 0.49948 V (0.21 % apart) and
+the first amplify gain 2.00163 against 1.99898, where at tt the two DAC steps
+agree within 0.002 % (0.49901 and 0.49900 V). The trim found at tt zeroes the
+cycle-1 jump there and leaves about 0.5 LSB of it at slow_cold, on top of the
+pair's 0.24 LSB. Reading the hold outputs before the strobe made slow_cold
+worse (1.04 and 1.52 LSB for the two pair orders), so the difference is not
+the hold's kick. Which part of the first cycle moves at slow_cold is not
+isolated; the sampling switch is the block that the recurring cycles do not
+use.
+
 With the schematic OTA the same bench gives DNL 0.42 LSB and ENOB 9.04 bit at
-fast. The noise estimate referred to the input is 0.35 mV at tt, 0.36 mV at
+fast. The noise estimate referred to the input is 0.34 mV at tt, 0.36 mV at
 slow, 0.32 mV at slow_cold and 0.43 mV at fast; SNDR, a stretch row, is 57.7
-dB at tt and 55.7 to 57.3 dB at the other corners.
+dB at tt and slow and 56.3 dB at slow_cold and fast (attempt 4).

@@ -188,13 +188,15 @@ open finding is also a row of signoff/pending.
        0.22 % (nine trim codes), and which one a conversion meets depends on
        how long start waited after en.
      - serious
-     - Not mended: the split comes with the drawn OTA (0.0015 % with the
-       schematic OTA), and which parasitic makes it is not isolated yet
-       (design note 3.1). gain_trim searches on one parity and measures the
-       chosen code on the other, and the row takes the larger error.
+     - The drawn OTA's inputs had 4.0 and 7.8 fF to fixed nodes; its halves
+       are now drawn as mirror images with matched wiring (design note
+       3.1.1), which brings the split to 0.002 % without mismatch. gain_trim
+       searches on one parity and measures the chosen code on the other, and
+       the row takes the larger error.
      - gain_trim at tt over 8 samples (gain_error_search_pct,
        gain_error_shifted_pct)
-     - open; gain_error_trimmed in signoff/pending
+     - open under mismatch: the sets still differ by up to 0.07 %;
+       gain_error_trimmed in signoff/pending
    * - P1
      - The DNL row does not see comparator mismatch, so a converter beyond
        0.5 LSB can pass.
@@ -246,8 +248,8 @@ open finding is also a row of signoff/pending.
        puts the recurring gain 0.5 % low and 0.3 % apart between corners.
      - serious
      - The model takes one transfer error for each decision (design note
-       5.2); the decision-dependent part comes with the drawn OTA as F1
-       does, and its mend is F1's.
+       5.2). The OTA's matched halves (F1) bring the errors to 0.11 mV or
+       less at tt and 0.38 mV at fast.
      - adc_model and adc_agree print param_transfer_minus, _zero and _plus
        at every corner
-     - open with F1; the dnl and enob rows in signoff/pending
+     - closed with F1's layout
