@@ -53,6 +53,7 @@ def stage_plan():
     run.add("recurring", -0.05, gains.RECURRING, REFERENCE_CODE)
     run.add("plus", 0.45, ["pre", "track", "hold", "amp+", "xfr", "amp+"], REFERENCE_CODE)
     run.add("minus", -0.45, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)
+    run.add("dac", -0.05, ["pre", "track", "hold", "amp+"], REFERENCE_CODE)
     run.add("slope", -0.05, gains.RECURRING, SLOPE_CODE)
     for name in run.names:
         amplify = [slot for slot in range(run.start[name], run.end(name)) if run.phases[slot].startswith("amp")]
@@ -152,14 +153,19 @@ def stage_figures(run, data):
     found["sampling_cubic"] = cubic / gain
     found["hold_offset"] = offset
 
-    # first residue = G1 h - d D1 + o1
-    firsts = {"recurring": (read("recurring", "amp0"), 0), "plus": (read("plus", "amp+"), 1),
-              "minus": (read("minus", "amp-"), -1)}
-    first_gain, first_dac, first_offset = _solve([[holds[name], -decision, 1] for name, (_, decision) in firsts.items()],
-                                                 [residue for residue, _ in firsts.values()], "first amplify")
+    # first residue = G1 h - d D1 + o1. The DAC step comes from two
+    # conversions of one input with d = 0 and +1, and the gain from the
+    # inputs at +-0.45 V with d = +1 and -1, so that neither takes a hold
+    # output's kick from a strobe that decided otherwise.
+    first = {name: read(name, phase) for name, phase in
+             (("recurring", "amp0"), ("dac", "amp+"), ("plus", "amp+"), ("minus", "amp-"))}
+    hold_dac = read("dac", "hold")
+    first_gain, first_dac = _solve([[holds["recurring"] - hold_dac, 1], [holds["plus"] - holds["minus"], -2]],
+                                   [first["recurring"] - first["dac"], first["plus"] - first["minus"]],
+                                   "first amplify")
     found["first_gain"] = _within("first amplify gain", first_gain, 1.9, 2.1)
     found["first_dac"] = _within("first DAC step", first_dac, 0.4, 0.6)
-    found["first_offset"] = first_offset
+    found["first_offset"] = first["recurring"] - first_gain * holds["recurring"]
 
     # The transfer output misses the residue by an amount that follows the
     # comparators' decision in that phase, not a straight line in the residue
