@@ -53,7 +53,7 @@ def stage_plan():
     run.add("recurring", -0.05, gains.RECURRING, REFERENCE_CODE)
     run.add("plus", 0.45, ["pre", "track", "hold", "amp+", "xfr", "amp+"], REFERENCE_CODE)
     run.add("minus", -0.45, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)
-    run.add("dac", -0.05, ["pre", "track", "hold", "amp+"], REFERENCE_CODE)
+    run.add("dac", -0.05, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)
     run.add("slope", -0.05, gains.RECURRING, SLOPE_CODE)
     for name in run.names:
         amplify = [slot for slot in range(run.start[name], run.end(name)) if run.phases[slot].startswith("amp")]
@@ -154,13 +154,14 @@ def stage_figures(run, data):
     found["hold_offset"] = offset
 
     # first residue = G1 h - d D1 + o1. The DAC step comes from two
-    # conversions of one input with d = 0 and +1, and the gain from the
+    # conversions of one input with d = 0 and -1 (+0.4 V; d = +1 would take
+    # the residue to -0.6 V, past the output swing), and the gain from the
     # inputs at +-0.45 V with d = +1 and -1, so that neither takes a hold
     # output's kick from a strobe that decided otherwise.
     first = {name: read(name, phase) for name, phase in
-             (("recurring", "amp0"), ("dac", "amp+"), ("plus", "amp+"), ("minus", "amp-"))}
+             (("recurring", "amp0"), ("dac", "amp-"), ("plus", "amp+"), ("minus", "amp-"))}
     hold_dac = read("dac", "hold")
-    first_gain, first_dac = _solve([[holds["recurring"] - hold_dac, 1], [holds["plus"] - holds["minus"], -2]],
+    first_gain, first_dac = _solve([[holds["recurring"] - hold_dac, -1], [holds["plus"] - holds["minus"], -2]],
                                    [first["recurring"] - first["dac"], first["plus"] - first["minus"]],
                                    "first amplify")
     found["first_gain"] = _within("first amplify gain", first_gain, 1.9, 2.1)
