@@ -689,7 +689,7 @@ command.log under build/trim-transistors/spec/trim_transistors.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's gains, offsets, DAC steps and settling come from one stage
-transient of 31 clocks (python/poicyc/blocks.py): five conversions at trim
+transient of 37 clocks (python/poicyc/blocks.py): six conversions at trim
 codes 64 and 0 with inputs of -0.05, +0.45 and -0.45 V, and d = 0, +1 and -1
 in the first cycle. The switches are driven by sources timed as phase_gen's
 outputs at tt (top plates open 0.85 ns after the edge, bottom plates 1.0 ns,

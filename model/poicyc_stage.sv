@@ -39,13 +39,13 @@ module poicyc_stage (
     real hold_offset      = 0.0;
     real first_gain       = 2.0;    // first amplify, at trim_reference
     real first_offset     = 0.0;
-    real first_dac        = 0.5;
+    real first_dac [2]    = '{0.5, 0.5};  // d = -1, +1
     real transfer_gain    = 1.0;
     real transfer_offset  = 0.0;
     real transfer_error [3] = '{0.0, 0.0, 0.0};  // after a decision of -1, 0, +1 in the phase
     real recurring_gain   = 2.0;    // amplify output to the next, at trim_reference
     real recurring_offset = 0.0;
-    real recurring_dac    = 0.5;
+    real recurring_dac [2] = '{0.5, 0.5};
     real trim_reference   = 64.0;
     real ratio_step       = 0.0;    // C1/C2 a trim unit
     real trim_weight [7]  = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
@@ -67,7 +67,8 @@ module poicyc_stage (
         else if (name == "hold_offset")      hold_offset      = value;
         else if (name == "first_gain")       first_gain       = value;
         else if (name == "first_offset")     first_offset     = value;
-        else if (name == "first_dac")        first_dac        = value;
+        else if (name == "first_dac_minus")  first_dac[0]     = value;
+        else if (name == "first_dac_plus")   first_dac[1]     = value;
         else if (name == "transfer_gain")    transfer_gain    = value;
         else if (name == "transfer_offset")  transfer_offset  = value;
         else if (name == "transfer_minus")   transfer_error[0] = value;
@@ -75,7 +76,8 @@ module poicyc_stage (
         else if (name == "transfer_plus")    transfer_error[2] = value;
         else if (name == "recurring_gain")   recurring_gain   = value;
         else if (name == "recurring_offset") recurring_offset = value;
-        else if (name == "recurring_dac")    recurring_dac    = value;
+        else if (name == "recurring_dac_minus") recurring_dac[0] = value;
+        else if (name == "recurring_dac_plus")  recurring_dac[1] = value;
         else if (name == "trim_reference")   trim_reference   = value;
         else if (name == "ratio_step")       ratio_step       = value;
         else if (name == "trim_weight0")     trim_weight[0]   = value;
@@ -215,11 +217,12 @@ module poicyc_stage (
             AMPLIFY:
                 if (last_phase == HOLD)
                     target = trimmed(first_gain, trim) * held
-                           - decision * first_dac * (trimmed(first_gain, trim) - 1.0) / (first_gain - 1.0)
+                           - decision * first_dac[decision > 0] * (trimmed(first_gain, trim) - 1.0) / (first_gain - 1.0)
                            + first_offset + gaussian(noise_amplify);
                 else if (last_phase == TRANSFER)
                     target = trimmed(recurring_gain, trim) / transfer_gain * start
-                           - decision * recurring_dac * (trimmed(recurring_gain, trim) - 1.0) / (recurring_gain - 1.0)
+                           - decision * recurring_dac[decision > 0] * (trimmed(recurring_gain, trim) - 1.0)
+                             / (recurring_gain - 1.0)
                            + recurring_offset + gaussian(noise_amplify);
                 else
                     $fatal(1, "poicyc_stage: amplify after neither hold nor transfer at %0t", $time);

@@ -52,8 +52,9 @@ def stage_plan():
     run = gains.Plan(STAGE_LEAD)
     run.add("recurring", -0.05, gains.RECURRING, REFERENCE_CODE)
     run.add("plus", 0.45, ["pre", "track", "hold", "amp+", "xfr", "amp+"], REFERENCE_CODE)
-    run.add("minus", -0.45, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)
-    run.add("dac", -0.05, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)
+    run.add("minus", -0.45, ["pre", "track", "hold", "amp-", "xfr", "amp-"], REFERENCE_CODE)
+    run.add("down", -0.05, ["pre", "track", "hold", "amp-"], REFERENCE_CODE)
+    run.add("up", 0.05, ["pre", "track", "hold", "amp+"], REFERENCE_CODE)
     run.add("slope", -0.05, gains.RECURRING, SLOPE_CODE)
     for name in run.names:
         amplify = [slot for slot in range(run.start[name], run.end(name)) if run.phases[slot].startswith("amp")]
@@ -146,27 +147,27 @@ def stage_figures(run, data):
     found = {}
 
     # hold output = o + g x + g c x^3
-    inputs = {name: run.inputs[run.start[name]] for name in ("recurring", "plus", "minus")}
-    holds = {name: read(name, "hold") for name in inputs}
+    sampled = ("recurring", "plus", "minus", "down", "up")
+    inputs = {name: run.inputs[run.start[name]] for name in sampled}
+    holds = {name: read(name, "hold") for name in sampled}
     offset, gain, cubic = _solve([[1, x, x ** 3] for x in inputs.values()], list(holds.values()), "sampling")
     found["sampling_gain"] = _within("sampling gain", gain, 0.95, 1.05)
     found["sampling_cubic"] = cubic / gain
     found["hold_offset"] = offset
 
-    # first residue = G1 h - d D1 + o1. The DAC step comes from two
-    # conversions of one input with d = 0 and -1 (+0.4 V; d = +1 would take
-    # the residue to -0.6 V, past the output swing), and the gain from the
-    # inputs at +-0.45 V with d = +1 and -1, so that neither takes a hold
-    # output's kick from a strobe that decided otherwise.
-    first = {name: read(name, phase) for name, phase in
-             (("recurring", "amp0"), ("dac", "amp-"), ("plus", "amp+"), ("minus", "amp-"))}
-    hold_dac = read("dac", "hold")
-    first_gain, first_dac = _solve([[holds["recurring"] - hold_dac, -1], [holds["plus"] - holds["minus"], -2]],
-                                   [first["recurring"] - first["dac"], first["plus"] - first["minus"]],
-                                   "first amplify")
+    # first residue = G1 h - d D1(d) + o1, with a DAC step of its own for
+    # each decision, because VREFP and VREFN reach C2 through switches of
+    # their own. The inputs of -0.05 and +0.05 V with d = -1 and +1 keep every
+    # residue inside the output swing.
+    decisions = {"recurring": ("amp0", 0), "down": ("amp-", -1), "up": ("amp+", 1), "plus": ("amp+", 1),
+                 "minus": ("amp-", -1)}
+    rows = [[holds[name], -(decision > 0), decision < 0, 1] for name, (_, decision) in decisions.items()]
+    first_gain, dac_plus, dac_minus, first_offset = _solve(
+        rows, [read(name, phase) for name, (phase, _) in decisions.items()], "first amplify")
     found["first_gain"] = _within("first amplify gain", first_gain, 1.9, 2.1)
-    found["first_dac"] = _within("first DAC step", first_dac, 0.4, 0.6)
-    found["first_offset"] = first["recurring"] - first_gain * holds["recurring"]
+    found["first_dac_plus"] = _within("first DAC step for d = +1", dac_plus, 0.4, 0.6)
+    found["first_dac_minus"] = _within("first DAC step for d = -1", dac_minus, 0.4, 0.6)
+    found["first_offset"] = first_offset
 
     # The transfer output misses the residue by an amount that follows the
     # comparators' decision in that phase, not a straight line in the residue
@@ -193,8 +194,10 @@ def stage_figures(run, data):
     ratio, constant = recurring("recurring")
     found["recurring_gain"] = _within("recurring gain", ratio * transfer_gain, 1.9, 2.1)
     found["recurring_offset"] = constant
-    found["recurring_dac"] = _within("recurring DAC step",
-                                     ratio * read("plus", "xfr") + constant - read("plus", "amp+", 2), 0.4, 0.6)
+    found["recurring_dac_plus"] = _within("recurring DAC step for d = +1",
+                                          ratio * read("plus", "xfr") + constant - read("plus", "amp+", 2), 0.4, 0.6)
+    found["recurring_dac_minus"] = _within("recurring DAC step for d = -1",
+                                           read("minus", "amp-", 2) - ratio * read("minus", "xfr") - constant, 0.4, 0.6)
     slope_ratio, _ = recurring("slope")
     slope_gain = _within(f"recurring gain at code {SLOPE_CODE}", slope_ratio * transfer_gain, 1.9, 2.1)
     found["trim_reference"] = REFERENCE_CODE

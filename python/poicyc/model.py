@@ -17,8 +17,9 @@ SOURCES = ["model/poicyc_convert.sv", "model/poicyc_model.sv", "model/poicyc_sta
 
 # parameters that the stage model reads; extraction figures outside this set
 # are reported but not passed on
-PARAMETERS = ["vref", "sampling_gain", "sampling_cubic", "hold_offset", "first_gain", "first_offset", "first_dac",
-              "transfer_gain", "transfer_offset", "transfer_minus", "transfer_zero", "transfer_plus", "recurring_gain", "recurring_offset", "recurring_dac",
+PARAMETERS = ["vref", "sampling_gain", "sampling_cubic", "hold_offset", "first_gain", "first_offset", "first_dac_minus", "first_dac_plus",
+              "transfer_gain", "transfer_offset", "transfer_minus", "transfer_zero", "transfer_plus", "recurring_gain", "recurring_offset", "recurring_dac_minus",
+              "recurring_dac_plus",
               "trim_reference", "ratio_step", *(f"trim_weight{bit}" for bit in range(7)),
               "threshold_hi", "threshold_lo", "slew", "tau", "gap",
               "noise_sampling", "noise_hold", "noise_amplify", "noise_transfer"]

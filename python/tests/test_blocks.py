@@ -12,9 +12,9 @@ from poicyc.table import MeasurementError
 
 KNOWN = {
     "sampling_gain": 0.998, "sampling_cubic": 0.004, "hold_offset": 0.0012,
-    "first_gain": 2.012, "first_dac": 0.503, "first_offset": -0.0007,
+    "first_gain": 2.012, "first_dac_plus": 0.503, "first_dac_minus": 0.5012, "first_offset": -0.0007,
     "transfer_minus": 0.00037, "transfer_zero": -0.00016, "transfer_plus": -0.00002,
-    "recurring_gain": 1.987, "recurring_offset": -0.0004, "recurring_dac": 0.497,
+    "recurring_gain": 1.987, "recurring_offset": -0.0004, "recurring_dac_plus": 0.497, "recurring_dac_minus": 0.4991,
     "recurring_gain_code0": 2.021,
 }
 TAU_NS = 1.8
@@ -42,9 +42,11 @@ def synthetic_run():
             held = KNOWN["sampling_gain"] * (vin + KNOWN["sampling_cubic"] * vin ** 3) + KNOWN["hold_offset"]
             value = held
         elif phase.startswith("amp") and previous == "hold":
-            value = KNOWN["first_gain"] * held - decision * KNOWN["first_dac"] + KNOWN["first_offset"]
+            dac = KNOWN["first_dac_plus"] if decision > 0 else KNOWN["first_dac_minus"]
+            value = KNOWN["first_gain"] * held - decision * dac + KNOWN["first_offset"]
         elif phase.startswith("amp"):
-            value = gain_at(code) * last - decision * KNOWN["recurring_dac"] + KNOWN["recurring_offset"]
+            dac = KNOWN["recurring_dac_plus"] if decision > 0 else KNOWN["recurring_dac_minus"]
+            value = gain_at(code) * last - decision * dac + KNOWN["recurring_offset"]
         else:
             label = "plus" if last > 0.125 else ("zero" if last > -0.125 else "minus")
             value = last + KNOWN[f"transfer_{label}"]
