@@ -623,64 +623,47 @@ and its sink 33 and 66 mV over; the residue still settles (design note 2.18).
 4.7 Trim search on transistors and on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make trim-transistors` (bench trim_transistors, tt, extracted OTA, commit
-9f5f596) runs the tester's forced-decision search on the whole converter in
-one transient. The input is 123.4 mV DC, and at every trim code that the
-bisection asks for, cycle 1 is forced to 0 and then to +1, with the trim and
-force pins moved in pretrack. Each code is extended by the last residue and
-the last decision of its conversion (design-review finding DR12), and the
-difference at a code is the extended code with 0 less the one with +1. The
-same bench extracts the block parameters of its own mismatch sample and runs
-the model's search on them (128 conversions a force level, with noise).
-`signoff sim` takes no single mismatch sample, so the target runs samples 1
-and 2 side by side, one core each. It took about 40 minutes.
+`make trim-transistors` (bench trim_transistors, tt, extracted OTA) runs the
+tester's forced-decision search on the whole converter in one transient. The
+input is 123.4 mV DC, and at every trim code that the bisection asks for,
+cycle 1 is forced to 0 and then to +1, with the trim and force pins moved in
+pretrack. Each code is extended by the last residue and the last decision of
+its conversion (design-review finding DR12), and the difference at a code is
+the extended code with 0 less the one with +1. The same bench extracts the
+block parameters of its own mismatch sample and runs the model's search on
+them (128 conversions a force level, with noise). `signoff sim` takes no
+single mismatch sample, so the target runs samples 1 and 2 side by side, one
+core each; each took about 2,100 CPU seconds.
 
-The codes found are given in the following table, with the CPU seconds of
-each sample (transistor search, block extraction and model).
-
-======  ====  ===============  ==========  ===========  =====
-Sample  Seed  Transistor code  Model code  Gap (codes)  CPU s
-======  ====  ===============  ==========  ===========  =====
-1       1     57               41          +16          2,372
-2       2     59               15          +44          2,422
-======  ====  ===============  ==========  ===========  =====
-
-The differences that each search measured are given in the following table,
-in LSB, at the codes that the search visited.
+The run on commit 3f99b38 (the drawn OTA with matched halves) found
+transistor codes 58 and 59 for samples 1 and 2. The model's search in that
+run took the first-cycle DAC step from a 3-by-3 fit of conversions at
+-0.05, +0.45 and -0.45 V and found 76 and 50. The block runs now take the
+DAC step for each decision from inputs of -0.05 and +0.05 V (design note
+5.3); the model's search on the same two samples' headers with that
+extraction (blocks.extract and adc_model's search run once by hand on the
+run's header files) found 59 and 59, one code and no code from the
+transistors. The differences that the searches measured, in LSB:
 
 =====  ==============  ========  ==============  ========
 Code   Sample 1        Sample 1  Sample 2        Sample 2
        transistors     model     transistors     model
 =====  ==============  ========  ==============  ========
-8      -               -         -               +0.461
-12     -               -         -               +0.172
-14     -               -         -               +0.031
-15     -               -         -               -0.023
-16     -               -         -               -0.094
-32     +1.623          +0.609    +1.787          -1.203
-40     -               +0.172    -               -
-41     -               +0.055    -               -
-42     -               -0.125    -               -
-44     -               -0.172    -               -
-48     +0.557          -0.477    +0.700          -
-56     +0.054          -         +0.178          -
-57     -0.011          -         -               -
-58     -0.075          -         +0.042          -
-59     -               -         -0.020          -
-60     -0.202          -         -0.081          -
-64     -0.462          -1.461    -0.337          -3.258
+32     +1.706          +1.797    +1.793          +1.812
+48     +0.619          +0.570    +0.705          +0.648
+56     +0.098          +0.203    +0.174          +0.281
+57     +0.033          -         -               -
+58     -0.030          +0.094    +0.052          +0.102
+59     -               -0.062    -0.015          -0.008
+60     -0.158          -0.156    -0.079          -0.102
+64     -0.409          -0.430    -0.330          -0.383
 =====  ==============  ========  ==============  ========
 
-The two searches do not agree within one code, as DR12 asks, and this is an
-open finding. Both fall by about 0.065 LSB a code, but at the codes that both
-measured the transistors' differences lie 1.0 LSB (sample 1) and 2.9 to
-3.0 LSB (sample 2) above the model's. The transistor search lands on nearly
-the same code in both samples, while the model's moves by 26 codes. A model
-search run by hand on the same parameters, with first_dac set to
-recurring_dac, gave codes 25 and 20, so the two DAC steps that the extraction
-reads move the model's code by 16 and 5 codes. The cause of the offset has
-not been found. The block parameters of each sample are printed in its
-command.log under build/trim-transistors/spec/trim_transistors.
+Both fall by about 0.065 LSB a code, and at the codes that both measured the
+model lies within 0.12 LSB of the transistors. The transistor figures carry no
+noise; the model's carry its seeded noise averaged over 128 conversions,
+about 0.04 LSB. Before the OTA's halves were matched, the same target on
+commit 9f5f596 gave transistor codes 57 and 59.
 
 5 Converter model
 -----------------
@@ -689,9 +672,11 @@ command.log under build/trim-transistors/spec/trim_transistors.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's gains, offsets, DAC steps and settling come from one stage
-transient of 37 clocks (python/poicyc/blocks.py): six conversions at trim
-codes 64 and 0 with inputs of -0.05, +0.45 and -0.45 V, and d = 0, +1 and -1
-in the first cycle. The switches are driven by sources timed as phase_gen's
+transient of 37 clocks (python/poicyc/blocks.py): six conversions, at trim
+code 64 an input of -0.05 V with d = 0 in every cycle, +0.45 V with d = +1
+twice, -0.45 V with d = -1 twice, -0.05 V with d = -1 and +0.05 V with d = +1
+in the first cycle, and at code 0 the first conversion again. Every residue
+stays within +-0.45 V, inside the output swing. The switches are driven by sources timed as phase_gen's
 outputs at tt (top plates open 0.85 ns after the edge, bottom plates 1.0 ns,
 closing at 2.05 ns) instead of phase_gen itself, because phase_gen's 336 kit
 transistors made the run 3.7 times longer (136 against 37 CPU seconds for 29
@@ -750,8 +735,8 @@ The forced-decision search of adc_model converts +0.1234 V with cycle 1
 forced to 0 and to +1, 128 times each with the model's noise, and bisects
 trim[6:0] on the mean code difference. It zeroes the code jump at the
 cycle-1 transitions. At tt it finds code 60 on the drawn OTA with matched
-halves (59 before the matching, 60 on the schematic OTA). The runs of attempts 1 and 2
-below used 20 hits a code; the bench now uses 16.7.
+halves (59 before the matching, 60 on the schematic OTA). The runs of
+attempts 1 and 2 below used 20 hits a code; the bench now uses 16.7.
 
 The DNL ramp runs the model without noise (the static transfer; 17 hits a
 code of a noisy ramp read about 0.25 LSB of counting noise on every code),
@@ -764,31 +749,39 @@ adc_model, worst of the two pair orders):
 1. Transfer as gain and offset: trim code 41; DNL 0.34, 1.23, 1.08 and 0.60
    LSB and ENOB 9.32, 8.80, 8.77 and 8.83 bit at tt, slow, slow_cold and
    fast.
-2. Transfer by decision (this release): trim code 59; DNL 0.47, 0.42, 0.98
-   and 0.68 LSB and ENOB 9.29, 9.23, 8.96 and 8.99 bit.
+2. Transfer by decision: trim code 59; DNL 0.47, 0.42, 0.98 and 0.68 LSB and
+   ENOB 9.29, 9.23, 8.96 and 8.99 bit.
 3. Holds before the strobe (dropped, note 5.2): DNL 0.54, -, 1.29 and 0.70
    LSB.
-
-4. Drawn OTA with matched halves (design note 3.1.1), transfer by decision:
-   trim code 60; DNL 0.38, 0.28, 0.92 and 0.50 LSB and ENOB 9.30, 9.29, 9.07
-   and 9.06 bit at tt, slow, slow_cold and fast.
+4. Drawn OTA with matched halves (design note 3.1.1): trim code 60; DNL
+   0.38, 0.28, 0.92 and 0.50 LSB and ENOB 9.30, 9.29, 9.07 and 9.06 bit.
+5. First-cycle DAC step from one input with d = 0 and d = -1 instead of the
+   3-by-3 fit: DNL 0.38, 0.28, 0.34 and 0.50 LSB.
+6. DAC steps for d = +1 and d = -1 apart (this release): trim code 60; DNL
+   0.38, 0.28, 0.46 and 0.50 LSB and ENOB 9.30, 9.29, 9.30 and 9.06 bit.
 
 With the matched halves the transfer errors shrink to -0.06, -0.02 and +0.11
 mV at tt and -0.09, -0.04 and +0.38 mV at fast (d = -1, 0, +1), and the
 recurring gain at code 64 is 1.99814, 1.99813, 1.99898 and 1.99820 at the
-four corners. What is left at slow_cold sits at the cycle-1 transitions
-(codes 415 and 609 with the pair at -30/+30 mV): there the first amplify's
-DAC step is 0.50054 V against a recurring one of 0.49948 V (0.21 % apart) and
-the first amplify gain 2.00163 against 1.99898, where at tt the two DAC steps
-agree within 0.002 % (0.49901 and 0.49900 V). The trim found at tt zeroes the
-cycle-1 jump there and leaves about 0.5 LSB of it at slow_cold, on top of the
-pair's 0.24 LSB. Reading the hold outputs before the strobe made slow_cold
-worse (1.04 and 1.52 LSB for the two pair orders), so the difference is not
-the hold's kick. Which part of the first cycle moves at slow_cold is not
-isolated; the sampling switch is the block that the recurring cycles do not
-use.
+four corners. The 0.92 LSB of attempt 4 at slow_cold sat at the cycle-1
+transitions, where the 3-by-3 fit of the first cycle read a DAC step 0.21 %
+above the recurring one. That fit takes the step from the +-0.45 V inputs,
+whose hold outputs carry a strobe kick of their own decision, so two
+conversions of one input now give the step directly. A first version used
+d = +1 at -0.05 V, which takes the residue to -0.6 V, past the output swing,
+and read the step 0.17 % low at slow_cold (DNL 0.58 LSB there); d = -1 gives
++0.4 V. With mismatch the steps for d = +1 and d = -1 differ by up to 0.08 %
+(VREFP and VREFN reach C2 through PMOS and NMOS switches), and one step for
+both put the model's trim search 6 codes from the transistors' (note 4.7),
+so each decision now has its own, in the first cycle and in the recurring
+ones. The first-cycle steps then agree with the recurring ones within
+0.004 %.
+
+The DNL is 0.46 LSB at slow_cold and 0.498 LSB at fast, both at the cycle-1
+transitions with the pair at -30/+30 mV, which is inside the row but with
+little margin.
 
 With the schematic OTA the same bench gives DNL 0.42 LSB and ENOB 9.04 bit at
 fast. The noise estimate referred to the input is 0.34 mV at tt, 0.36 mV at
-slow, 0.32 mV at slow_cold and 0.43 mV at fast; SNDR, a stretch row, is 57.7
-dB at tt and slow and 56.3 dB at slow_cold and fast (attempt 4).
+slow, 0.32 mV at slow_cold and 0.43 mV at fast; SNDR, a stretch row, is
+57.7 dB at tt, slow and slow_cold and 56.3 dB at fast (attempt 6).

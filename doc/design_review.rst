@@ -110,7 +110,8 @@ open finding is also a row of signoff/pending.
      - Noise term for every cycle in the model.
      - adc_model prints noise_uv (input-referred estimate from .noise and
        kT/C) beside ENOB at every corner
-     - closed: the estimate is 0.32 to 0.44 mV (design note 5.3)
+     - closed: the estimate is 0.32 to 0.43 mV, ENOB 9.06 to 9.30 bit
+       (design note 5.3)
    * - DR11
      - The stage and converter found no operating point at slow_cold and in 4
        of 8 gain_trim samples, so those rows printed no figure.
@@ -135,7 +136,9 @@ open finding is also a row of signoff/pending.
      - gain_trim at tt over 8 samples; make trim-transistors (the
        forced-decision search on transistors with residue-extended codes,
        beside the model's search on the same seed's parameters)
-     - row built; the recurring gain still depends on the CMFB set (F1)
+     - row built, open under mismatch as F1; the two searches found codes
+       58 and 59 on transistors and 59 and 59 on the model for samples 1
+       and 2 (design note 4.7)
    * - DR13
      - The 1 V residue step left 5.3 mV at 35 ns at slow, with a tail that
        seemed to follow the output common mode.
@@ -160,9 +163,9 @@ open finding is also a row of signoff/pending.
        extracted OTA's identical parallel fingers merged into one transistor
        each (445 to 104, design note 2.22).
      - the final clean-clone CI run, its wall time and CPU total in the README
-     - closed: 170.4 and 186.9 CPU-minutes, 29 and 30 minutes on 8 cores,
-       longest run 1,125 CPU seconds (adc_typical), in the CI runs of
-       89a88a7 and ef17efa
+     - closed: 191.6 CPU-minutes and 30 minutes 19 s on 8 cores, longest
+       run 1,082 CPU seconds (adc_typical), in the CI run of bd42776 with the
+       model, the sequencer's bench and flow and the four planted faults
    * - DR15
      - A threshold pair at +50 and -50 mV passes the comparator row and costs
        0.40 LSB of DNL at the last decision.
@@ -171,7 +174,7 @@ open finding is also a row of signoff/pending.
        samples; the model's DNL with the widest pair comes with the model.
      - comparator bench, spread_mv over 8 samples at tt; adc_model's DNL
        with the pair at +30/-30 and -30/+30 mV at every corner
-     - closed: both parts built; the DNL row itself is in signoff/pending
+     - closed: both parts built; the DNL row is met (P1)
    * - DR16
      - Start-up, idle and the first track after the parked state were not
        shown with the real sequencer.
@@ -205,7 +208,8 @@ open finding is also a row of signoff/pending.
        row allows, including each corner's systematic error.
      - adc_model at every corner prints dnl_wide_high_lsb and
        dnl_wide_low_lsb, and the row takes the worse
-     - closed: built (the DNL row's own state is in signoff/pending)
+     - closed: the DNL with the pair is 0.38, 0.28, 0.46 and 0.50 LSB at tt,
+       slow, slow_cold and fast in the CI run of bd42776
    * - P2
      - Nothing keeps the SC CMFB clocked during the start-up wait or while
        start is low, so the first conversion after idle may start with a

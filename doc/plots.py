@@ -106,9 +106,13 @@ def settling_plot(folder, source):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUN_ROOT COMMIT (RUN_ROOT/BENCH holds each bench's signoff sim run)")
+        sys.exit("usage: plots.py RUN COMMIT (a signoff run folder, or make datasheet-plots' folder of bench runs)")
     run, commit = Path(sys.argv[1]), sys.argv[2]
-    folder = lambda bench, corner: run / bench / "spec" / bench / corner  # noqa: E731
+    # a signoff run holds every bench under spec/, make datasheet-plots one run a bench
+    if (run / "spec").is_dir():
+        folder = lambda bench, corner: run / "spec" / bench / corner  # noqa: E731
+    else:
+        folder = lambda bench, corner: run / bench / "spec" / bench / corner  # noqa: E731
     source = lambda bench, corner: f"run {folder(bench, corner)}, commit {commit}"  # noqa: E731
     linearity_plots(folder("adc_model", "tt"), source("adc_model", "tt"))
     ota_plot(folder("ota_ac", "tt"), source("ota_ac", "tt"))

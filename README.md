@@ -33,83 +33,93 @@ the transistor simulations.
 
 ## Results
 
-The figures below come from the clean-clone CI runs of commits 89a88a7 and
-ef17efa (`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
-signoff/ota.toml), which printed the same figures, with fixed mismatch seeds.
-ef17efa differs from 89a88a7 in ota_startup (below), one comment and
-documents. The OTA is the drawn core,
-extracted by Magic (capacitance only), in every bench: signoff/ota.toml
-simulates Magic's netlist as it is, and signoff/poicyc.toml the same netlist
-with identical parallel fingers merged (design note 2.22). The other blocks
-are schematics. Each figure is the worst over the corners or samples that the
-row names. Verdicts: SIGNOFF OPEN for poicyc (everything that failed is in
-signoff/pending), SIGNOFF PASS for the drawn OTA alone.
+The figures below come from the clean-clone CI run of commit bd42776
+(`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
+signoff/ota.toml), with fixed mismatch seeds. The OTA is the drawn core with
+matched halves (design note 3.1.1), extracted by Magic (capacitance only), in
+every bench: signoff/ota.toml simulates Magic's netlist as it is, and
+signoff/poicyc.toml the same netlist with identical parallel fingers merged
+(design note 2.22). The other blocks are schematics. Model figures come from
+the real-number model with parameters from block runs at the same corner
+(datasheet section 8). Each figure is the worst over the corners or samples
+that the row names. Verdicts: SIGNOFF OPEN for poicyc (the one row that
+fails is in signoff/pending), SIGNOFF PASS for the drawn OTA alone. The
+datasheet (doc/datasheet.rst) gives the same table with each row's source.
 
-| Row | Limit | Figure | Where | OTA | State |
+| Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
 | OTA DC gain at output common mode | >= 80 dB | 86.25 dB | slow | extracted | met |
 | OTA DC gain, fast devices at 1.08 V and 85 C (project row) | >= 80 dB | 82.94 dB | fast | extracted | met |
-| Residue loop phase margin | >= 55 deg | 59.83 deg | slow_cold | extracted | met |
-| CMFB loop phase margin | >= 55 deg | 90.79 deg | slow_cold | extracted | met |
-| Gain-boost loops phase margin | >= 55 deg | 61.13 deg | slow_cold | extracted | met |
-| OTA start-up after supply ramp and en | <= 1.0 us | 0.70 us | slow_cold | extracted | met |
-| Residue error 35 ns after a 1 V step | <= 0.5 mV | 0.110 mV | slow | extracted | met |
-| Residue error 23 ns after a 1 V step (stretch) | <= 0.5 mV | 6.24 mV | slow | extracted | missed, stretch |
-| Gain error after trim, 8 samples | +-0.025 % | +0.418 % | tt, sample 8 | extracted | pending (F1) |
-| Sampling gain spread, 8 samples (project row) | <= 0.2 % | 0.076 % | tt, sample 6 | extracted | met |
-| Comparator threshold error, 8 samples | <= 60 mV | 15.30 mV | tt, sample 1 | - | met |
-| Comparator threshold spread, 8 samples (project row) | <= 60 mV | 22.81 mV | tt, sample 1 | - | met |
-| Phase generator reset margin (project row) | >= 0.5 ns | 0.652 ns | fast | - | met |
-| Phase generator least gap (project row) | >= 0.5 ns | 0.530 ns | fast | - | met |
-| Phase generator largest gap (project row) | <= 2.0 ns | 1.891 ns | slow | - | met |
-| CMFB clocks least gap (project row) | >= 0.5 ns | 0.700 ns | fast | - | met |
-| CMFB clocks largest gap (project row) | <= 2.0 ns | 1.692 ns | slow | - | met |
+| Residue loop phase margin | >= 55 deg | 60.76 deg | slow_cold | extracted | met |
+| CMFB loop phase margin | >= 55 deg | 91.28 deg | fast | extracted | met |
+| Gain-boost loops phase margin | >= 55 deg | 60.69 deg | slow_cold | extracted | met |
+| OTA start-up after supply ramp and en | <= 1.0 us | 0.80 us | slow_cold | extracted | met |
+| Residue error 35 ns after a 1 V step | <= 0.5 mV | 0.025 mV | slow | extracted | met |
+| Residue error 23 ns after a 1 V step (stretch) | <= 0.5 mV | 7.11 mV | slow | extracted | missed, stretch |
+| Gain error after trim, 8 samples | +-0.025 % | -0.059 % | tt, sample 3 | extracted | pending (F1) |
+| Sampling gain spread, 8 samples (project row) | <= 0.2 % | 0.011 % | tt, sample 6 | extracted | met |
+| Comparator threshold error, 8 samples | <= 60 mV | 15.30 mV | tt, sample 1 | schematic | met |
+| Comparator threshold spread, 8 samples (project row) | <= 60 mV | 22.81 mV | tt, sample 1 | schematic | met |
+| Phase generator reset margin (project row) | >= 0.5 ns | 0.652 ns | fast | schematic | met |
+| Phase generator least gap (project row) | >= 0.5 ns | 0.530 ns | fast | schematic | met |
+| Phase generator largest gap (project row) | <= 2.0 ns | 1.891 ns | slow | schematic | met |
+| CMFB clocks least gap (project row) | >= 0.5 ns | 0.700 ns | fast | schematic | met |
+| CMFB clocks largest gap (project row) | <= 2.0 ns | 1.692 ns | slow | schematic | met |
 | Power, bench references excluded | <= 1.5 mW | 0.658 mW | tt | extracted | met |
-| Code error, six DC conversions, offset removed | <= 1.0 LSB | 0.826 LSB | tt | extracted | met |
-| Code error, five DC conversions, offset removed | <= 2.0 LSB | 0.799 LSB | slow_cold | extracted | met |
-| Model against transistors | <= 1.0 LSB | none | | | pending (no model yet) |
-| DNL, ENOB, SNDR | | none | | | pending (no model yet) |
-| Six sequencer rows | | none | | | pending (no bench or flow yet) |
+| Code error, six DC conversions, offset removed | <= 1.0 LSB | 0.827 LSB | tt | extracted | met |
+| Code error, five DC conversions, offset removed | <= 2.0 LSB | 0.718 LSB | slow_cold | extracted | met |
+| Model against transistors, five DC conversions | <= 1 LSB | 1 LSB | tt, slow, slow_cold | model, extracted | met |
+| DNL after trim, code found at tt held | <= 0.5 LSB | 0.498 LSB | fast | model | met |
+| DNL after trim at tt (project row) | <= 0.5 LSB | 0.378 LSB | tt | model | met |
+| ENOB after trim | >= 9.0 bit | 9.06 bit | fast | model | met |
+| SNDR after trim (stretch) | >= 58 dB | 56.33 dB | fast | model | missed, stretch |
+| Sequencer bench failures | 0 | 0 | - | model and RTL | met |
+| Sequencer bench checks | >= 1000 | 9,912 | - | model and RTL | met |
+| Sequencer setup slack, slow, 5 % derate | >= 0 ns | 18.04 ns | slow | routed | met |
+| Sequencer hold slack, fast, 5 % derate | >= 0 ns | 0.103 ns | fast | routed | met |
+| Sequencer route DRC violations | 0 | 0 | - | routed | met |
+| Sequencer antenna violations | 0 | 0 | - | routed | met |
 
 The six conversions at tt gave codes 57, 234, 423, 617, 807 and 962 for
 -443.6, -271.3, -86.9, 102.1, 287.6 and 438.8 mV, and the five at each corner
-codes 131, 350, 524, 701 and 943 for -371.5, -158.1, 11.3, 183.9 and 420.6 mV
-(523 for 11.3 mV at slow_cold). The gain row's search ends within -0.012 to
-+0.003 % in seven samples on the CMFB clock parity that it searches, but the
-other parity, which a conversion may meet as well, gives -0.18 to +0.42 %
-(design note 3.1). The residue at slow_cold is 0.019 mV at 35 ns and 1.11 mV
-at 23 ns. The OTA's unity-gain frequency runs from 104 MHz (slow) to 168 MHz
-(slow_cold). signoff notes that residue_settle took its operating point from
-ngspice's transient fallback, which the stage benches use on purpose
-(design note 1.5). In ef17efa ota_startup has `uic`, so that it starts from
-zero supply without an operating point; it gave the same settling times at the
-four corners (0.30, 0.35, 0.70 and 0.25 us), and the same common-mode levels
-to 10 uV in `signoff sim`.
+codes 131, 350, 524, 701 and 943 for -371.5, -158.1, 11.3, 183.9 and 420.6 mV.
+The model gave the same codes but one, a code lower, at tt, slow and
+slow_cold, and all five at fast. The forced-decision search on the tt model
+finds trim code 60, and with it held the DNL with the comparator pair at
+-30/+30 mV is 0.38, 0.28, 0.46 and 0.50 LSB at tt, slow, slow_cold and fast,
+and ENOB 9.30, 9.29, 9.30 and 9.06 bit; the noise estimate referred to the
+input is 0.32 to 0.43 mV (design note 5.3). The gain row's search ends within
+-0.012 to +0.011 % in all eight samples on the CMFB clock parity that it
+searches, but the other parity, which a conversion may meet as well, gives
+-0.059 to +0.056 % (design note 3.1.1). The four planted faults (OTA cascode
+on the static bias, OTA layout input well, the trim's largest group on bit
+5, and the sequencer's forced cycle counted from zero) were each caught. The
+sequencer draws 64.7 uW at 20 MHz (flow's power report at typical).
 
-On 8 cores with nothing else running, the run of 89a88a7 took 1,757 s of
-wall time and 170.4 CPU-minutes (user 10,175 s and system 46 s,
-/usr/bin/time around `.ci/run`), and the run of ef17efa 1,799 s and 186.9
-CPU-minutes (user 11,166 s and system 49 s): within the 200 CPU-minute budget
-of the design review, and at its 30 minutes of wall time. The same work
-took 10 % more CPU time in the second run, up to 55 % more in one bench
-(phase_gen). A run of 273ebae between the
-two, which shared the machine with two gain_trim runs, took 2,304 s and 217
-CPU-minutes. The benches' own CPU seconds (their cpu_s lines) were:
+On 8 cores with nothing else running, the run of bd42776 took 1,819 s of
+wall time and 191.6 CPU-minutes (user 11,430 s and system 69 s,
+/usr/bin/time around `.ci/run`): within the 200 CPU-minute budget of the
+design review (about 96 minutes on 2 cores), above the 150 aimed at, and 19 s
+over its 30 minutes of wall time. The benches' own CPU seconds (their cpu_s
+lines) were:
 
-| Bench | Runs | CPU seconds, 89a88a7 | CPU seconds, ef17efa | Longest run, ef17efa |
-|---|---|---|---|---|
-| gain_trim | 8 samples | 3,869 | 4,420 | 703 |
-| adc_agree | 4 corners | 3,705 | 4,040 | 1,051 |
-| adc_typical | 1 | 1,108 | 1,125 | 1,125 |
-| comparator | 8 samples | 393 | 391 | 56 |
-| phase_gen | 4 corners | 231 | 359 | 93 |
-| ota_loop | 4 corners | 174 | 181 | 53 |
-| residue_settle | 2 corners | 144 | 177 | 91 |
-| ota_startup | 4 corners | 142 | 114 | 32 |
-| ota_ac | 5 runs | 38 | 45 | 12 |
+| Bench | Runs | CPU seconds | Longest run |
+|---|---|---|---|
+| adc_agree | 4 corners | 4,003 | 1,037 |
+| gain_trim | 8 samples | 3,796 | 560 |
+| adc_typical | 1 | 1,082 | 1,082 |
+| adc_model | 4 corners | 487 | 148 |
+| comparator | 8 samples | 341 | 48 |
+| phase_gen | 4 corners | 324 | 89 |
+| residue_settle | 2 corners | 251 | 127 |
+| ota_loop | 4 corners | 243 | 70 |
+| ota_startup | 4 corners | 153 | 45 |
+| seq_flow | 1 | 116 | 116 |
+| ota_ac | 5 runs | 76 | 27 |
+| seq_bench | 1 | 2 | 2 |
 
 The rest (the RTL test, the Python tests, the layout, DRC, LVS, extraction,
-the planted faults and signoff/ota.toml) took about 420 and 360 CPU seconds.
+the planted faults and signoff/ota.toml) took about 630 CPU seconds.
 
 ## Use
 
