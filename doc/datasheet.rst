@@ -45,9 +45,9 @@ The block diagram is shown below.
 
 The pins are listed in the following table.
 
-================================  =========  ==================  ==========================================
+================================  =========  ==================  ========================================================================
 Pin                               Direction  Level               Function
-================================  =========  ==================  ==========================================
+================================  =========  ==================  ========================================================================
 vdda, vssa                        supply     1.08 to 1.32 V      analog supply
 vddd, vssd                        supply     1.08 to 1.32 V      phase generator and switch drivers
 inp, inn                          input      VCM +-0.25 V        input, 1.0 Vpp differential full scale
@@ -55,7 +55,7 @@ vrefp, vrefn                      input      0.80, 0.30 V        references, Vre
 vcm, vcmi                         input      0.55, 0.30 V        output and input common mode
 ibias                             input      10 uA sunk          bias current
 clk                               input      20 MHz, 50 %        one conversion phase a period
-rst_n                             input      logic               asynchronous reset, active low
+rst_n                             input      logic               asynchronous reset, active low, held low until the supplies are in range
 start                             input      logic               high: conversions back to back
 en                                input      logic               low: stage parked, OTA bias off
 trim[6:0]                         input      static              interstage gain trim, 0.025 % a code
@@ -63,7 +63,7 @@ force_en                          input      static              forced-decision
 force_cycle[3:0], force_d[1:0]    input      static              cycle (1 to 9) and its decision
 data[9:0]                         output     logic               conversion result, codes 1 to 1023
 valid                             output     logic               one clock wide with each new result
-================================  =========  ==================  ==========================================
+================================  =========  ==================  ========================================================================
 
 force_d is 01 for +1, 00 for 0 and 11 for -1; 10 is reserved and decodes
 as 0.
@@ -90,7 +90,9 @@ Phase           Name            Action
 The result is D = 512 + sum of d(i) 2^(9 - i) over the nine decisions, and
 valid rises with the edge that ends phase 18. After rst_n is released or en
 rises, the sequencer waits 24 clocks (1.2 us) for the OTA to start up before
-its first pretrack, and valid stays low until the first whole conversion. A
+its first pretrack, and valid stays low until the first whole conversion.
+rst_n must be held low until vdda and vddd are both within 1.08 to 1.32 V. A
+conversion begun at a lower supply can give a wrong code with valid high. A
 conversion that en or rst_n breaks gives no valid. With start low the stage
 idles in pretrack.
 
