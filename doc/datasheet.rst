@@ -162,7 +162,7 @@ The drawn OTA core:
 .. image:: ota_layout.png
 
 `make datasheet-plots` runs the benches behind the curves and writes the
-PNG files; each names its run folder and commit.
+PNG files; each names its bench, corner and commit.
 
 8 Converter model
 -----------------

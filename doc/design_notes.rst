@@ -437,8 +437,8 @@ faced the next row's tie strip. The remaining pairs differed by up to 19 fF
 (foldp 143.9 fF against foldn 124.8 fF), and a clock trunk (ck2_b) ran beside
 foldp for the height of the core (10.7 fF). layout/ota.py now matches the
 wiring of the two halves (OTA layout, section 2). The attempts and their
-figures follow (adc_model as above; the run folders are under
-/work/h_ota_runs).
+figures follow (adc_model as above; each run is named by its label and
+corner).
 
 1. Levels stacked p half, common nets, n half; common wires across both
    channels; vss shield trunks; mirror-image rows and capacitor stubs

@@ -3,8 +3,8 @@
 # plots.py                 datasheet curves from bench runs
 # ------------------------------------------------------------------------------
 # Reads the run folders that make datasheet-plots fills and writes the PNG
-# files of the datasheet into doc/. Each plot names its run folder and the
-# commit that the run was made from.
+# files of the datasheet into doc/. Each plot names its bench, its corner and
+# the commit that the run was made from.
 
 import sys
 from pathlib import Path
@@ -113,7 +113,7 @@ def main():
         folder = lambda bench, corner: run / "spec" / bench / corner  # noqa: E731
     else:
         folder = lambda bench, corner: run / bench / "spec" / bench / corner  # noqa: E731
-    source = lambda bench, corner: f"run {folder(bench, corner)}, commit {commit}"  # noqa: E731
+    source = lambda bench, corner: f"{bench} at {corner}, run of commit {commit}"  # noqa: E731
     linearity_plots(folder("adc_model", "tt"), source("adc_model", "tt"))
     ota_plot(folder("ota_ac", "tt"), source("ota_ac", "tt"))
     settling_plot(folder("residue_settle", "slow"), source("residue_settle", "slow"))
