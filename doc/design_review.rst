@@ -163,9 +163,9 @@ open finding is also a row of signoff/pending.
        extracted OTA's identical parallel fingers merged into one transistor
        each (445 to 104, design note 2.22).
      - the final clean-clone CI run, its wall time and CPU total in the README
-     - closed: 191.6 CPU-minutes and 30 minutes 19 s on 8 cores, longest
-       run 1,082 CPU seconds (adc_typical), in the CI run of bd42776 with the
-       model, the sequencer's bench and flow and the four planted faults
+     - open: 235.4 CPU-minutes and 37 minutes 10 s on 8 cores, longest run
+       1,239 CPU seconds (adc_agree at fast), in the CI run of e74b88f; the
+       same work took 191.6 CPU-minutes in the CI run of bd42776
    * - DR15
      - A threshold pair at +50 and -50 mV passes the comparator row and costs
        0.40 LSB of DNL at the last decision.

@@ -35,7 +35,9 @@ the transistor simulations.
 
 The figures below come from the clean-clone CI run of commit bd42776
 (`.ci/run`, which runs `signoff run` on signoff/poicyc.toml and
-signoff/ota.toml), with fixed mismatch seeds. The OTA is the drawn core with
+signoff/ota.toml), with fixed mismatch seeds; the clean-clone CI run of
+e74b88f, which changed only documents and the locked limits' copy, gave the
+same figures in every row of the table. The OTA is the drawn core with
 matched halves (design note 3.1.1), extracted by Magic (capacitance only), in
 every bench: signoff/ota.toml simulates Magic's netlist as it is, and
 signoff/poicyc.toml the same netlist with identical parallel fingers merged
@@ -96,30 +98,32 @@ on the static bias, OTA layout input well, the trim's largest group on bit
 5, and the sequencer's forced cycle counted from zero) were each caught. The
 sequencer draws 64.7 uW at 20 MHz (flow's power report at typical).
 
-On 8 cores with nothing else running, the run of bd42776 took 1,819 s of
-wall time and 191.6 CPU-minutes (user 11,430 s and system 69 s,
-/usr/bin/time around `.ci/run`): within the 200 CPU-minute budget of the
-design review (about 96 minutes on 2 cores), above the 150 aimed at, and 19 s
-over its 30 minutes of wall time. The benches' own CPU seconds (their cpu_s
-lines) were:
+The clean-clone CI run of e74b88f, on 8 cores with nothing else running,
+took 2,230 s of wall time and 235.4 CPU-minutes (user 14,047 s and system
+66 s, /usr/bin/time around `.ci/run`). That is over the 150 CPU-minutes aimed
+at and over the 200 CPU-minute budget of the design review, and about 118
+minutes on 2 cores, close to the 120-minute limit on CI. The same work took
+191.6 CPU-minutes (1,819 s) in the clean-clone run of bd42776 in an earlier
+session; the sign-off's cost is not yet cut. The benches' own CPU seconds in
+the run of e74b88f (their cpu_s lines) were:
 
 | Bench | Runs | CPU seconds | Longest run |
 |---|---|---|---|
-| adc_agree | 4 corners | 4,003 | 1,037 |
-| gain_trim | 8 samples | 3,796 | 560 |
-| adc_typical | 1 | 1,082 | 1,082 |
-| adc_model | 4 corners | 487 | 148 |
-| comparator | 8 samples | 341 | 48 |
-| phase_gen | 4 corners | 324 | 89 |
-| residue_settle | 2 corners | 251 | 127 |
-| ota_loop | 4 corners | 243 | 70 |
-| ota_startup | 4 corners | 153 | 45 |
-| seq_flow | 1 | 116 | 116 |
-| ota_ac | 5 runs | 76 | 27 |
+| gain_trim | 8 samples | 5,107 | 748 |
+| adc_agree | 4 corners | 4,562 | 1,239 |
+| adc_typical | 1 | 1,220 | 1,220 |
+| adc_model | 4 corners | 682 | 205 |
+| comparator | 8 samples | 505 | 78 |
+| phase_gen | 4 corners | 356 | 93 |
+| ota_loop | 4 corners | 278 | 77 |
+| residue_settle | 2 corners | 250 | 126 |
+| ota_startup | 4 corners | 186 | 54 |
+| seq_flow | 1 | 139 | 139 |
+| ota_ac | 5 runs | 84 | 30 |
 | seq_bench | 1 | 2 | 2 |
 
 The rest (the RTL test, the Python tests, the layout, DRC, LVS, extraction,
-the planted faults and signoff/ota.toml) took about 630 CPU seconds.
+the planted faults and signoff/ota.toml) took about 740 CPU seconds.
 
 ## Use
 
